@@ -1,0 +1,51 @@
+# ------------------------------------------------------------------------------
+# Makefile   Geoquad build, simulation and sign-off targets
+# ------------------------------------------------------------------------------
+
+CELLS   := gq_bias gq_vco gq_inject gq_ppf gq_selector gq_outamp gq_detector
+BUILD   := build
+CONFIG  := signoff/geoquad.toml
+BENCH   ?= function_tt
+CORNER  ?= tt
+
+.PHONY: all netlists main test sim signoff records clean
+
+all: netlists
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+netlists: $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc scripts/netlist.tcl
+	tclsh scripts/netlist.tcl $(BUILD)/xschem $*
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+# whole circuit at typical, with its table
+main: netlists
+	tclsh scripts/sim.tcl $(CONFIG) function_tt tt
+
+# one bench at one corner: make sim BENCH=quadrant CORNER=ss_cold
+sim: netlists
+	tclsh scripts/sim.tcl $(CONFIG) $(BENCH) $(CORNER)
+
+# runs recorded in doc/records.rst, outside CI
+records: netlists
+	tclsh scripts/records.tcl $(CONFIG)
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+test:
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,73 @@
+* finerange.sp   Locked fine phase from the centre to unlock, each side
+
+* ------------------------------------------------------------------------------
+* DUT and sources
+* ------------------------------------------------------------------------------
+
+.param fref=2.44e9
+.include lib/stand.inc
+
+ven       en_src     0  {vdd}
+vtmode    tmode_src  0  0
+vquad0    quad0_src  0  0
+vquad1    quad1_src  0  0
+
+* start-up kick for the free-running runs
+.ic v(xdut.xana.tank_p)=1.0 v(xdut.xana.tank_n)=0.6
+
+.save v(lo_p) v(lo_n) v(ref_src)
+
+* ------------------------------------------------------------------------------
+* Control
+* ------------------------------------------------------------------------------
+
+.control
+setplot const
+let vsup     = @vsup[dc]
+let ref_peak = @vref[sin][1]
+let fref     = @vref[sin][2]
+let periods  = 8
+setplot
+
+.include lib/centre.inc
+
+if centred gt 0
+  * 10 MHz steps: ten up, back to the centre for two dwells, ten down
+  setplot const
+  let steps  = 10
+  let levels = vector(2*steps + 3)
+  let level  = 0
+  while level le steps
+    let levels[level] = vcentre + level*10e6/slope
+    let level = level + 1
+  end
+  let levels[level] = vcentre
+  let level = level + 1
+  while level lt 2*steps + 3
+    let levels[level] = vcentre - (level - steps - 2)*10e6/slope
+    let level = level + 1
+  end
+  let lead  = 30n
+  let dwell = 18n
+  setplot
+
+  alter @vref[sin] = [ 0 $&ref_peak $&fref ]
+  .include lib/stair.inc
+  tran $&tstep 444n 0 $&tstep
+
+  let setting = 0
+  while setting lt 2*steps + 3
+    let level_now = levels[setting]
+    echo "raw setting 0 $&setting $&level_now"
+    let ta = lead + (setting + 1)*dwell - 2*periods/fref - 0.5n
+    set prefix = n{$&setting}a
+    .include lib/window.inc
+    let ta = lead + (setting + 1)*dwell - periods/fref - 0.5n
+    set prefix = n{$&setting}b
+    .include lib/window.inc
+    let setting = setting + 1
+  end
+end
+.endc
+
+.end

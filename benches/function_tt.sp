@@ -1,0 +1,59 @@
+* function_tt.sp   Whole circuit locked in four codes at three channels
+
+* ------------------------------------------------------------------------------
+* DUT and sources
+* ------------------------------------------------------------------------------
+
+.param fref=2.44e9
+.include lib/stand.inc
+
+ven       en_src     0  {vdd}
+vtmode    tmode_src  0  0
+vquad0    quad0_src  0  pwl(0 0 79.9n 0 80n {vdd} 129.9n {vdd} 130n 0 179.9n 0 180n {vdd})
+vquad1    quad1_src  0  pwl(0 0 129.9n 0 130n {vdd})
+
+* start-up kick for the free-running runs
+.ic v(xdut.xana.tank_p)=1.0 v(xdut.xana.tank_n)=0.6
+
+.save v(lo_p) v(lo_n) v(ref_src)
+
+* ------------------------------------------------------------------------------
+* Control
+* ------------------------------------------------------------------------------
+
+.control
+setplot const
+let vsup     = @vsup[dc]
+let ref_peak = @vref[sin][1]
+let fref     = @vref[sin][2]
+let periods  = 20
+let channel  = 0
+setplot
+
+foreach channel_hz 2.40e9 2.44e9 2.48e9
+  let fref = $channel_hz
+  .include lib/centre.inc
+
+  if centred gt 0
+    alter @vref[sin] = [ 0 $&ref_peak $&fref ]
+    alter @vctl[pwl] = [ 0 $&vcentre ]
+    tran $&tstep 230n 0 $&tstep
+
+    * two back-to-back windows at the end of each code's dwell
+    let code = 0
+    while code lt 4
+      let ta = 80n + code*50n - 2*periods/fref - 0.5n
+      set prefix = f{$&channel}k{$&code}a
+      .include lib/window.inc
+      let ta = 80n + code*50n - periods/fref - 0.5n
+      set prefix = f{$&channel}k{$&code}b
+      .include lib/window.inc
+      let code = code + 1
+    end
+    destroy all
+  end
+  let channel = channel + 1
+end
+.endc
+
+.end

@@ -1,0 +1,87 @@
+* ------------------------------------------------------------------------------
+* centre.inc   Centre the free-running oscillator on fref
+* ------------------------------------------------------------------------------
+*
+* Control-section code, read in by .include inside .control. The deck provides
+* the sources vctl (PWL, behind the 1 kohm DAC resistor) and vref (sine, behind
+* 50 ohm), the nodes lo_p and lo_n, and the const vectors fref, vsup and tstep
+* (the maximum step). The
+* reference is held at zero, so the injection pair is biased but injects
+* nothing, and the secant search on vctl runs until the free-running frequency
+* lies within 0.5 MHz of fref. Leaves vcentre, slope (Hz/V) and centred (1 or 0)
+* in the const plot and prints one 'raw centre' line.
+
+* search state
+setplot const
+let vcentre    = 0.5*vsup
+let slope      = 0
+let centred    = 0
+let free_vppd  = 0
+let free_hz    = 0
+let v_prev     = 0
+let f_prev     = 0
+let v_next     = 0.3*vsup
+let passes     = 0
+let searching  = 1
+setplot
+
+alter @vref[sin] = [ 0 0 $&fref ]
+
+while searching gt 0
+  alter @vctl[pwl] = [ 0 $&v_next ]
+  tran $&tstep 24n 0 $&tstep
+
+  * free-running frequency over 20 periods
+  let vd = v(lo_p) - v(lo_n)
+  let t_first = -1
+  let t_last  = -1
+  let swing   = 0
+  meas tran t_first when vd=0 rise=1 td=8n
+  meas tran t_last when vd=0 rise=21 td=8n
+  meas tran swing pp vd from=16n to=24n
+  let free_vppd = swing
+  let passes = passes + 1
+
+  if (t_first lt 0) or (t_last le t_first) or (swing lt 0.3)
+    * no free oscillation
+    let free_hz   = 0
+    let searching = 0
+  else
+    let free_hz = 20/(t_last - t_first)
+    if passes gt 1
+      let slope = (free_hz - f_prev)/(v_next - v_prev)
+    end
+    if (passes gt 1) and (abs(free_hz - fref) le 0.5e6)
+      let vcentre   = v_next
+      let centred   = 1
+      let searching = 0
+    else
+      if passes eq 1
+        let v_prev = v_next
+        let f_prev = free_hz
+        let v_next = 0.7*vsup
+      else
+        let v_prev = v_next
+        let f_prev = free_hz
+        let v_next = v_prev + (fref - free_hz)/slope
+        if v_next lt 0
+          let v_next = 0
+        end
+        if v_next gt vsup
+          let v_next = vsup
+        end
+        * out of reach once a clamped bound comes back
+        if v_next eq v_prev
+          let vcentre   = v_prev
+          let searching = 0
+        end
+      end
+    end
+  end
+  if passes ge 10
+    let searching = 0
+  end
+  destroy all
+end
+
+echo "raw centre $&vcentre $&free_hz $&free_vppd $&slope $&centred $&passes"

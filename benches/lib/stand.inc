@@ -1,0 +1,39 @@
+* ------------------------------------------------------------------------------
+* stand.inc   Whole-circuit test stand around geoquad
+* ------------------------------------------------------------------------------
+*
+* The deck gives fref and the sources of en, quad0, quad1 and tmode (nodes
+* en_src, quad0_src, quad1_src, tmode_src, each behind 1 kohm here).
+
+.include ../../netlist/geoquad.spice
+
+* Every phase run takes one maximum step, since the trapezoidal rule pulls
+* the tank by (w h)^2/12 and a step that differs between runs moves the phase.
+.param tmax=2.5p
+.csparam tstep={tmax}
+
+* supply and bias
+vsup      vdd        0       {vdd}
+iiref     vdd        iref    50u
+
+* reference, -10 dBm from 50 ohm
+vref      ref_src    0       sin(0 0.2 {fref})
+rref      ref_src    ref_in  50
+
+* control DAC
+vctl      ctl_src    0       pwl(0 {vdd/2})
+rctl      ctl_src    vctrl   1k
+
+* logic inputs
+ren       en_src     en      1k
+rquad0    quad0_src  quad0   1k
+rquad1    quad1_src  quad1   1k
+rtmode    tmode_src  tmode   1k
+
+xdut      vdd 0 ref_in vctrl quad0 quad1 en iref tmode lo_p lo_n pd_p pd_n  geoquad
+
+* mixer LO port and tester
+clo_p     lo_p       0       100f
+clo_n     lo_n       0       100f
+cpd_p     pd_p       0       0.5p
+cpd_n     pd_n       0       0.5p

@@ -1,0 +1,57 @@
+* ------------------------------------------------------------------------------
+* gq_analog.spice   Geoquad analog core with coils and wire loads
+* ------------------------------------------------------------------------------
+
+.include coils.spice
+
+.subckt gq_analog vdd vss ref_in vctrl code0 code1 en det_en iref lo_p lo_n pd_p pd_n
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+xbias     vdd vss iref en det_en ib_vco ib_inj ib_sel ib_out ib_det ib_dum  gq_bias
+
+* ------------------------------------------------------------------------------
+* Injection-locked oscillator
+* ------------------------------------------------------------------------------
+
+xinject   vdd vss ref_in tank_p tank_n ib_inj                  gq_inject
+xvco      vdd vss tank_p tank_n ct vctrl ib_vco                gq_vco
+xcoil     tank_p tank_n ct                                     gq_tank_coil
+
+* ------------------------------------------------------------------------------
+* Quadrant path
+* ------------------------------------------------------------------------------
+
+xppf      vss tank_p tank_n i_p q_p i_n q_n                    gq_ppf
+xselector vdd vss i_p q_p i_n q_n code0 code1 ib_sel ct_sel out_p out_n  gq_selector
+xload     out_p out_n ct_sel                                   gq_load_coil
+xoutamp   vdd vss out_p out_n ib_out lo_p lo_n                 gq_outamp
+
+* ------------------------------------------------------------------------------
+* Test-mode detector
+* ------------------------------------------------------------------------------
+
+xdetector vdd vss ref_in lo_p lo_n ib_det ib_dum pd_p pd_n     gq_detector
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+* Tank and coil feeds run about 150 um, the filter to selector wires about
+* 60 um, the other signal wires about 100 um, at some 0.1 fF/um to substrate.
+cw_tank_p   tank_p  vss  15f
+cw_tank_n   tank_n  vss  15f
+cw_i_p      i_p     vss  6f
+cw_q_p      q_p     vss  6f
+cw_i_n      i_n     vss  6f
+cw_q_n      q_n     vss  6f
+cw_out_p    out_p   vss  10f
+cw_out_n    out_n   vss  10f
+cw_lo_p     lo_p    vss  10f
+cw_lo_n     lo_n    vss  10f
+cw_ref_in   ref_in  vss  20f
+cw_vctrl    vctrl   vss  10f
+
+.ends gq_analog

@@ -1,0 +1,252 @@
+# ------------------------------------------------------------------------------
+# measure.tcl   Phase, swing, fit and readback arithmetic
+# ------------------------------------------------------------------------------
+
+namespace eval measure {
+    variable degree [expr {180.0 / acos(-1.0)}]
+}
+
+# ------------------------------------------------------------------------------
+# Raw lines
+# ------------------------------------------------------------------------------
+
+# Every 'raw KIND ...' line of an ngspice log, as {KIND word ...} lists. A raw
+# line whose numeric fields do not read as numbers is an error, never skipped.
+proc measure::read_raw {path} {
+    if {![file readable $path]} {
+        error "measure: no log at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set records {}
+    foreach line [split $text "\n"] {
+        if {![regexp {^raw\s+(\S+)\s*(.*)$} [string trim $line] -> kind rest]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $rest]
+        set start [expr {$kind eq "phasor" ? 1 : 0}]
+        foreach field [lrange $fields $start end] {
+            if {![string is double -strict $field]} {
+                error "measure: garbled raw line '$line'"
+            }
+        }
+        lappend records [list $kind {*}$fields]
+    }
+    if {[llength $records] == 0} {
+        error "measure: $path holds no raw lines"
+    }
+    return $records
+}
+
+# Records of one kind, without their kind word
+proc measure::records {records kind} {
+    set found {}
+    foreach record $records {
+        if {[lindex $record 0] eq $kind} {
+            lappend found [lrange $record 1 end]
+        }
+    }
+    return $found
+}
+
+# The one record of a kind; none or several is an error
+proc measure::record {records kind} {
+    set found [records $records $kind]
+    if {[llength $found] != 1} {
+        error "measure: expected one raw $kind line, found [llength $found]"
+    }
+    return [lindex $found 0]
+}
+
+# {tag {ta tb C S}} of every phasor line; a tag seen twice is an error
+proc measure::phasors {records} {
+    set table [dict create]
+    foreach record [records $records phasor] {
+        if {[llength $record] != 5} {
+            error "measure: phasor line '$record' needs TAG TA TB C S"
+        }
+        set tag [lindex $record 0]
+        if {[dict exists $table $tag]} {
+            error "measure: phasor $tag printed twice"
+        }
+        dict set table $tag [lrange $record 1 end]
+    }
+    return $table
+}
+
+proc measure::phasor {table tag} {
+    if {![dict exists $table $tag]} {
+        error "measure: no phasor $tag"
+    }
+    return [dict get $table $tag]
+}
+
+# ------------------------------------------------------------------------------
+# Phase and amplitude
+# ------------------------------------------------------------------------------
+
+# Wrapped to (-180, 180]
+proc measure::wrap {degrees} {
+    set wrapped [expr {$degrees - 360.0 * ceil(($degrees - 180.0) / 360.0)}]
+    return [expr {$wrapped == -180.0 ? 180.0 : $wrapped}]
+}
+
+# Phase in degrees of A cos(w t + phase) from its cos and sin integrals
+proc measure::phase {cosine sine} {
+    variable degree
+    if {$cosine == 0.0 && $sine == 0.0} {
+        error "measure: a phasor of zero has no phase"
+    }
+    return [expr {atan2(-$sine, $cosine) * $degree}]
+}
+
+# Peak amplitude A from the integrals over the window
+proc measure::amplitude {start stop cosine sine} {
+    if {$stop <= $start} {
+        error "measure: empty window $start to $stop"
+    }
+    return [expr {2.0 * hypot($cosine, $sine) / ($stop - $start)}]
+}
+
+# Phase of the LO against the reference in the window PREFIX, wrapped
+proc measure::window_phase {table prefix} {
+    lassign [phasor $table ${prefix}_lo] - - cosine sine
+    lassign [phasor $table ${prefix}_ref] - - ref_cosine ref_sine
+    return [wrap [expr {[phase $cosine $sine] - [phase $ref_cosine $ref_sine]}]]
+}
+
+# Peak amplitude of the LO in the window PREFIX
+proc measure::window_peak {table prefix} {
+    lassign [phasor $table ${prefix}_lo] start stop cosine sine
+    return [amplitude $start $stop $cosine $sine]
+}
+
+# ------------------------------------------------------------------------------
+# Lock
+# ------------------------------------------------------------------------------
+
+# Locked when two back-to-back windows agree in phase within drift degrees
+# and the output is there at all, since a dead output has no phase.
+proc measure::locked {table first second {drift 2.0} {least 0.1}} {
+    foreach prefix [list $first $second] {
+        if {[window_peak $table $prefix] < $least} {
+            return 0
+        }
+    }
+    set moved [wrap [expr {[window_phase $table $second] - [window_phase $table $first]}]]
+    return [expr {abs($moved) <= $drift}]
+}
+
+# The raw centre line as a dict; centred is 1 only for a free-running
+# oscillator whose frequency was brought within 0.5 MHz of fref
+proc measure::centre {records} {
+    set keys {vcentre free_hz free_vppd slope centred passes}
+    set values [record $records centre]
+    if {[llength $values] != [llength $keys]} {
+        error "measure: raw centre line needs [llength $keys] fields"
+    }
+    set found [dict create]
+    foreach key $keys value $values {
+        dict set found $key $value
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------------------
+# Quadrant steps
+# ------------------------------------------------------------------------------
+
+# Steps from code k to k+1 (3 to 0 last), wrapped, from the four code phases
+proc measure::steps {phases} {
+    if {[llength $phases] != 4} {
+        error "measure: four code phases needed, got [llength $phases]"
+    }
+    set found {}
+    for {set code 0} {$code < 4} {incr code} {
+        set next [expr {($code + 1) % 4}]
+        lappend found [wrap [expr {[lindex $phases $next] - [lindex $phases $code]}]]
+    }
+    return $found
+}
+
+# Largest departure of a step from +90 degrees, as a magnitude
+proc measure::step_error {phases} {
+    set worst 0.0
+    foreach step [steps $phases] {
+        set worst [expr {max($worst, abs($step - 90.0))}]
+    }
+    return $worst
+}
+
+# Largest over smallest, in dB
+proc measure::spread_db {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values"
+    }
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {$low <= 0} {
+        error "measure: a swing of $low has no dB spread"
+    }
+    return [expr {20.0 * log10($high / $low)}]
+}
+
+# ------------------------------------------------------------------------------
+# Line fit
+# ------------------------------------------------------------------------------
+
+# Largest residual magnitude of the least-squares line through the points
+proc measure::fit_error {xs ys} {
+    set count [llength $xs]
+    if {$count < 3 || $count != [llength $ys]} {
+        error "measure: a line fit needs three or more x, y pairs"
+    }
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx == 0.0} {
+        error "measure: a line fit needs more than one x"
+    }
+    set gain [expr {$sxy / $sxx}]
+    set worst 0.0
+    foreach x $xs y $ys {
+        set worst [expr {max($worst, abs($y - $mean_y - $gain * ($x - $mean_x)))}]
+    }
+    return $worst
+}
+
+# ------------------------------------------------------------------------------
+# Readback
+# ------------------------------------------------------------------------------
+
+# The detector reads V_k = A cos(phi_k + theta_det). Of the four adjacent
+# pairs (k, k+1), 3 to 0 last, the one whose reading angle
+# atan2(-V_k+1, V_k) lies nearest 90 degrees is used, the lower k on a tie.
+# Returns {k phi_k}.
+proc measure::readback {readings theta_det} {
+    variable degree
+    if {[llength $readings] != 4} {
+        error "measure: four detector readings needed, got [llength $readings]"
+    }
+    set best -1
+    set best_distance 0.0
+    set best_angle 0.0
+    for {set code 0} {$code < 4} {incr code} {
+        set next [lindex $readings [expr {($code + 1) % 4}]]
+        set angle [expr {atan2(-$next, [lindex $readings $code]) * $degree}]
+        set distance [expr {abs([wrap [expr {$angle - 90.0}]])}]
+        if {$best < 0 || $distance < $best_distance} {
+            set best $code
+            set best_distance $distance
+            set best_angle $angle
+        }
+    }
+    return [list $best [wrap [expr {$best_angle - $theta_det}]]]
+}

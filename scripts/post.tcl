@@ -1,0 +1,286 @@
+# ------------------------------------------------------------------------------
+# post.tcl   Bench figures from the raw lines of a run
+# ------------------------------------------------------------------------------
+#
+# usage: tclsh scripts/post.tcl BENCH [LOG]
+# LOG defaults to $SIGNOFF_DIR/run.log. A figure that cannot be had (no lock,
+# no centre) is printed as nan, which fails its row.
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval post {}
+
+proc post::figure {name value} {
+    if {$value eq "nan"} {
+        puts "$name = nan"
+    } else {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+# Every figure nan, with the reason, where the oscillator was not centred
+proc post::centred {records names} {
+    set centre [measure::centre $records]
+    if {[dict get $centre centred] == 1} {
+        return 1
+    }
+    puts "not centred: free-running [dict get $centre free_hz] Hz, [dict get $centre free_vppd] Vppd,\
+          vctrl [dict get $centre vcentre] V after [dict get $centre passes] runs"
+    foreach name $names {
+        figure $name nan
+    }
+    return 0
+}
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+proc post::function_tt {records} {
+    set table [measure::phasors $records]
+    set centres [measure::records $records centre]
+    if {[llength $centres] != 3} {
+        error "post: function_tt needs three raw centre lines, found [llength $centres]"
+    }
+    set count 0
+    for {set channel 0} {$channel < 3} {incr channel} {
+        if {[lindex $centres $channel 4] != 1} {
+            puts "channel $channel: not centred, no state counted"
+            continue
+        }
+        for {set code 0} {$code < 4} {incr code} {
+            set prefix f${channel}k${code}
+            if {[measure::locked $table ${prefix}a ${prefix}b]} {
+                incr count
+            } else {
+                puts "channel $channel code $code: not locked"
+            }
+        }
+    }
+    figure locked_states $count
+}
+
+proc post::function {records} {
+    if {![centred $records {locked_codes}]} {
+        figure locked_codes 0
+        return
+    }
+    set table [measure::phasors $records]
+    set count 0
+    for {set code 0} {$code < 4} {incr code} {
+        if {[measure::locked $table k${code}a k${code}b]} {
+            incr count
+        } else {
+            puts "code $code: not locked"
+        }
+    }
+    figure locked_codes $count
+}
+
+proc post::quadrant {records} {
+    set names {step_error_deg swing_min_vppd swing_spread_db idd_ma out_peak_v}
+    if {![centred $records $names]} {
+        return
+    }
+    set table [measure::phasors $records]
+
+    set phases {}
+    set unlocked 0
+    for {set code 0} {$code < 4} {incr code} {
+        if {![measure::locked $table k${code}a k${code}b]} {
+            puts "code $code: not locked"
+            incr unlocked
+        }
+        lappend phases [measure::window_phase $table k${code}b]
+    }
+    if {$unlocked} {
+        figure step_error_deg nan
+    } else {
+        puts "code phases: [lmap phase $phases {format %.2f $phase}] deg"
+        figure step_error_deg [measure::step_error $phases]
+    }
+
+    set swings {}
+    foreach record [measure::records $records swing] {
+        lappend swings [lindex $record 1]
+    }
+    if {[llength $swings] != 4} {
+        error "post: quadrant needs four raw swing lines, found [llength $swings]"
+    }
+    figure swing_min_vppd [tcl::mathfunc::min {*}$swings]
+    figure swing_spread_db [measure::spread_db $swings]
+    figure idd_ma [expr {-1e3 * [lindex [measure::record $records idd] 0]}]
+    figure out_peak_v [tcl::mathfunc::max {*}[measure::record $records out_peak]]
+}
+
+proc post::quadmc {records} {
+    set table [measure::phasors $records]
+    set phases {}
+    for {set code 0} {$code < 4} {incr code} {
+        lappend phases [measure::window_phase $table k$code]
+    }
+    foreach name {step01_deg step12_deg step23_deg step30_deg} step [measure::steps $phases] {
+        figure $name $step
+    }
+}
+
+proc post::settling {records} {
+    set names {code_error_deg control_error_deg}
+    if {![centred $records $names]} {
+        return
+    }
+    set table [measure::phasors $records]
+    foreach name $names step {code control} {
+        if {![measure::locked $table ${step}finala ${step}finalb]} {
+            puts "$step step: not locked at the end"
+            figure $name nan
+            continue
+        }
+        set moved [expr {[measure::window_phase $table ${step}50] - [measure::window_phase $table ${step}finalb]}]
+        figure $name [expr {abs([measure::wrap $moved])}]
+    }
+}
+
+proc post::readback {records} {
+    set names {error_deg mode_shift_deg}
+    if {![centred $records $names]} {
+        return
+    }
+    set table [measure::phasors $records]
+    set theta_det [lindex [measure::record $records theta_det] 0]
+
+    set readings [dict create]
+    foreach record [measure::records $records reading] {
+        lassign $record place code value
+        dict set readings [expr {int($place)}] [expr {int($code)}] $value
+    }
+
+    set worst_error 0.0
+    set worst_shift 0.0
+    set unlocked 0
+    for {set place 0} {$place < 3} {incr place} {
+        set values {}
+        set normal {}
+        for {set code 0} {$code < 4} {incr code} {
+            if {![dict exists $readings $place $code]} {
+                error "post: no reading for setting $place code $code"
+            }
+            lappend values [dict get $readings $place $code]
+            if {![measure::locked $table r${place}n${code}a r${place}n${code}b]} {
+                puts "setting $place code $code: not locked"
+                incr unlocked
+            }
+            set phase [measure::window_phase $table r${place}n${code}b]
+            lappend normal $phase
+            set shift [measure::wrap [expr {[measure::window_phase $table r${place}t${code}] - $phase}]]
+            set worst_shift [expr {max($worst_shift, abs($shift))}]
+        }
+        lassign [measure::readback $values $theta_det] chosen recovered
+        set error [expr {abs([measure::wrap [expr {$recovered - [lindex $normal $chosen]}]])}]
+        puts [format "setting %d: pair %d-%d, recovered %.2f deg, normal mode %.2f deg" \
+                  $place $chosen [expr {($chosen + 1) % 4}] $recovered [lindex $normal $chosen]]
+        set worst_error [expr {max($worst_error, $error)}]
+    }
+    if {$unlocked} {
+        figure error_deg nan
+        figure mode_shift_deg nan
+        return
+    }
+    figure error_deg $worst_error
+    figure mode_shift_deg $worst_shift
+}
+
+proc post::linearity {records} {
+    set names {error_deg error55_deg}
+    if {![centred $records $names]} {
+        return
+    }
+    set table [measure::phasors $records]
+    set settings [measure::records $records setting]
+    foreach name $names span {0 1} {
+        set xs {}
+        set ys {}
+        set unlocked 0
+        for {set index 0} {$index < 7} {incr index} {
+            set prefix s${span}n${index}
+            if {![measure::locked $table ${prefix}a ${prefix}b]} {
+                puts "span $span setting $index: not locked"
+                incr unlocked
+            }
+        }
+        if {$unlocked} {
+            figure $name nan
+            continue
+        }
+        set middle [measure::window_phase $table s${span}n3b]
+        foreach record $settings {
+            lassign $record which index level
+            if {$which != $span} {
+                continue
+            }
+            lappend xs $level
+            set index [expr {int($index)}]
+            lappend ys [measure::wrap [expr {[measure::window_phase $table s${span}n${index}b] - $middle}]]
+        }
+        puts "span $span: [lmap y $ys {format %.2f $y}] deg"
+        figure $name [measure::fit_error $xs $ys]
+    }
+}
+
+# Largest fine phase from the centre reached while still locked, walking out
+# one side from setting first to last
+proc post::reach {table first last} {
+    if {![measure::locked $table n${first}a n${first}b]} {
+        return -1
+    }
+    set centre [measure::window_phase $table n${first}b]
+    set reach 0.0
+    for {set setting [expr {$first + 1}]} {$setting <= $last} {incr setting} {
+        if {![measure::locked $table n${setting}a n${setting}b]} {
+            break
+        }
+        set moved [measure::wrap [expr {[measure::window_phase $table n${setting}b] - $centre}]]
+        set reach [expr {max($reach, abs($moved))}]
+    }
+    return $reach
+}
+
+proc post::finerange {records} {
+    if {![centred $records {range_deg}]} {
+        return
+    }
+    set table [measure::phasors $records]
+    set up [reach $table 0 10]
+    set down [reach $table 12 22]
+    puts [format "reach: %.2f deg up, %.2f deg down" $up $down]
+    if {$up < 0 || $down < 0} {
+        puts "centre: not locked"
+        figure range_deg nan
+        return
+    }
+    figure range_deg [expr {min($up, $down)}]
+}
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+set benches {function_tt function quadrant quadmc settling readback linearity finerange}
+if {[llength $argv] < 1 || [lindex $argv 0] ni $benches} {
+    puts stderr "usage: tclsh scripts/post.tcl BENCH \[LOG\], BENCH one of: $benches"
+    exit 2
+}
+set bench [lindex $argv 0]
+if {[llength $argv] > 1} {
+    set log [lindex $argv 1]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set log [file join $env(SIGNOFF_DIR) run.log]
+} else {
+    puts stderr "post: no LOG given and SIGNOFF_DIR unset"
+    exit 2
+}
+
+if {[catch {post::$bench [measure::read_raw $log]} message]} {
+    puts stderr "post: $bench: $message"
+    exit 1
+}

@@ -1,0 +1,183 @@
+# ------------------------------------------------------------------------------
+# test_decks.tcl   Control-section code and post figures on known signals
+# ------------------------------------------------------------------------------
+
+set cases [file join $root tests cases]
+set scratch [file join $root build tests]
+file mkdir $scratch
+
+# Run a case deck with its parameters replaced; returns the raw records
+proc run_case {name {changes {}}} {
+    global root cases scratch
+    set handle [open [file join $cases $name.sp]]
+    set text [read $handle]
+    close $handle
+    set text [string map [list ../../benches/lib [file join $root benches lib] {*}$changes] $text]
+    set deck [file join $scratch $name.sp]
+    set log [file join $scratch $name.log]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    if {[catch {exec ngspice -b $deck >& $log}]} {
+        error "ngspice failed on $name, see $log"
+    }
+    return [measure::read_raw $log]
+}
+
+# Run post.tcl on raw lines; returns {name value} of its figures
+proc run_post {bench lines} {
+    global root scratch
+    set log [file join $scratch post_$bench.log]
+    set handle [open $log w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    set output [exec tclsh [file join $root scripts post.tcl] $bench $log]
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# ------------------------------------------------------------------------------
+# Centring search
+# ------------------------------------------------------------------------------
+
+test centre_known_curve {
+    set centre [measure::centre [run_case centre_known]]
+    near [dict get $centre centred] 1 0
+    near [dict get $centre vcentre] 0.864 0.002
+    near [dict get $centre slope] 2.7778e8 3e6
+    near [dict get $centre free_hz] 2.44e9 0.5e6
+}
+
+test centre_out_of_reach {
+    set centre [measure::centre [run_case centre_known {2.44e9 2.9e9}]]
+    near [dict get $centre centred] 0 0
+    set centre [measure::centre [run_case centre_known {2.44e9 2.1e9}]]
+    near [dict get $centre centred] 0 0
+}
+
+test centre_dead_oscillator {
+    set centre [measure::centre [run_case centre_known {amp=0.5 amp=0.05}]]
+    near [dict get $centre centred] 0 0
+    near [dict get $centre free_hz] 0 0
+}
+
+# ------------------------------------------------------------------------------
+# Phasor and staircase
+# ------------------------------------------------------------------------------
+
+test phasor_known_signals {
+    set table [measure::phasors [run_case phasor_known]]
+    lassign [measure::phasor $table ref] - - cosine sine
+    set reference [measure::phase $cosine $sine]
+    lassign [measure::phasor $table lo_a] start stop cosine sine
+    near [measure::wrap [expr {[measure::phase $cosine $sine] - $reference}]] 30 0.05
+    near [measure::amplitude $start $stop $cosine $sine] 0.8 0.004
+    lassign [measure::phasor $table lo_b] start stop cosine sine
+    near [measure::wrap [expr {[measure::phase $cosine $sine] - $reference}]] -150 0.05
+    near [measure::amplitude $start $stop $cosine $sine] 0.2 0.001
+}
+
+test staircase_levels {
+    set levels [measure::records [run_case stair_known] level]
+    foreach record $levels expected {0.5 0.5 0.6 0.7} {
+        near [lindex $record 1] $expected 1e-3
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Post figures
+# ------------------------------------------------------------------------------
+
+# Raw phasor lines of windows whose LO leads the reference by the phases given
+proc raw_windows {phases} {
+    set lines {}
+    foreach {prefix phase} $phases {
+        lappend lines "raw phasor ${prefix}_lo 0 1e-08 [integrals 0.8 [expr {$phase - 90}] 1e-8]"
+        lappend lines "raw phasor ${prefix}_ref 0 1e-08 [integrals 0.2 -90 1e-8]"
+    }
+    return $lines
+}
+
+set centred_line "raw centre 0.9 2.44e9 1.1 2.5e8 1 4"
+
+test post_quadrant_known {
+    set lines [list $centred_line "raw swing 0 1.0" "raw swing 1 0.5" "raw swing 2 0.9" "raw swing 3 0.8" \
+                   "raw idd 0.0 -8.5e-3" "raw out_peak 1.7 1.75"]
+    set lines [lreplace $lines 5 5 "raw idd -8.5e-3"]
+    lappend lines {*}[raw_windows {k0a 170 k0b 170 k1a -97 k1b -97 k2a -10 k2b -10 k3a 80 k3b 80}]
+    set figures [run_post quadrant $lines]
+    near [dict get $figures step_error_deg] 3 1e-3
+    near [dict get $figures swing_min_vppd] 0.5 1e-6
+    near [dict get $figures swing_spread_db] 6.0206 1e-3
+    near [dict get $figures idd_ma] 8.5 1e-6
+    near [dict get $figures out_peak_v] 1.75 1e-6
+}
+
+test post_quadrant_unlocked_prints_no_phase {
+    set lines [list $centred_line "raw swing 0 1.0" "raw swing 1 1.0" "raw swing 2 1.0" "raw swing 3 1.0" \
+                   "raw idd -8.5e-3" "raw out_peak 1.7 1.75"]
+    lappend lines {*}[raw_windows {k0a 170 k0b 170 k1a -100 k1b -80 k2a -10 k2b -10 k3a 80 k3b 80}]
+    set figures [run_post quadrant $lines]
+    if {[dict get $figures step_error_deg] ne "nan"} { error "an unlocked code gave a step error" }
+}
+
+test post_not_centred_fails_every_figure {
+    set figures [run_post settling [list "raw centre 0.9 0 0 0 0 1"]]
+    foreach name {code_error_deg control_error_deg} {
+        if {[dict get $figures $name] ne "nan"} { error "$name printed without a centre" }
+    }
+}
+
+test post_settling_known {
+    set lines [list $centred_line {*}[raw_windows {code50 31.5 codefinala 30 codefinalb 30 \
+                   control50 -38 controlfinala -40 controlfinalb -40}]]
+    set figures [run_post settling $lines]
+    near [dict get $figures code_error_deg] 1.5 1e-3
+    near [dict get $figures control_error_deg] 2 1e-3
+}
+
+test post_finerange_known {
+    set phases {}
+    for {set setting 0} {$setting <= 22} {incr setting} {
+        if {$setting <= 10} {
+            set phase [expr {$setting <= 8 ? 10 + 7 * $setting : 10 + 56 + 50 * ($setting - 8)}]
+        } elseif {$setting <= 12} {
+            set phase 10
+        } else {
+            set phase [expr {10 - 6 * ($setting - 12)}]
+        }
+        set drift [expr {$setting == 9 ? 10 : 0}]
+        lappend phases n${setting}a [expr {$phase - $drift}] n${setting}b $phase
+    }
+    set figures [run_post finerange [list $centred_line {*}[raw_windows $phases]]]
+    near [dict get $figures range_deg] 56 1e-3
+}
+
+test post_readback_known {
+    set lines [list $centred_line "raw theta_det -90"]
+    foreach place {0 1 2} phase {-25 20 65} {
+        foreach code {0 1 2 3} value [readings $phase -90] {
+            lappend lines "raw reading $place $code $value"
+            set normal [measure::wrap [expr {$phase + 90 * $code}]]
+            lappend lines {*}[raw_windows [list r${place}n${code}a $normal r${place}n${code}b $normal \
+                                             r${place}t${code} [expr {$normal + ($place == 2 ? 0.8 : 0.3)}]]]
+        }
+    }
+    set figures [run_post readback $lines]
+    near [dict get $figures error_deg] 0 1e-3
+    near [dict get $figures mode_shift_deg] 0.8 1e-3
+}
+
+test post_missing_input_fails {
+    if {![catch {run_post quadrant [list $centred_line "raw swing 0 1.0"]}]} {
+        error "a quadrant log without its windows passed"
+    }
+    if {![catch {exec tclsh [file join $root scripts post.tcl] nobench /dev/null}]} {
+        error "an unknown bench passed"
+    }
+}

@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+gq_ppf.sym   Two-stage RC-CR polyphase filter
+------------------------------------------------------------} -100 -90 0 0 0.2 0.2 {}
+B 4 -80 -10 80 100 {}
+T {@symname} -60 105 0 0 0.3 0.3 {}
+T {@name} -60 -30 0 0 0.3 0.3 {}
+L 4 -100 10 -80 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=vss dir=inout}
+T {vss} -75 4 0 0 0.2 0.2 {}
+L 4 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=in_p dir=in}
+T {in_p} -75 24 0 0 0.2 0.2 {}
+L 4 -100 50 -80 50 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=in_n dir=in}
+T {in_n} -75 44 0 0 0.2 0.2 {}
+L 4 100 10 80 10 {}
+B 5 97.5 7.5 102.5 12.5 {name=i_p dir=out}
+T {i_p} 75 4 0 1 0.2 0.2 {}
+L 4 100 30 80 30 {}
+B 5 97.5 27.5 102.5 32.5 {name=q_p dir=out}
+T {q_p} 75 24 0 1 0.2 0.2 {}
+L 4 100 50 80 50 {}
+B 5 97.5 47.5 102.5 52.5 {name=i_n dir=out}
+T {i_n} 75 44 0 1 0.2 0.2 {}
+L 4 100 70 80 70 {}
+B 5 97.5 67.5 102.5 72.5 {name=q_n dir=out}
+T {q_n} 75 64 0 1 0.2 0.2 {}

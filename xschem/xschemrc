@@ -1,0 +1,8 @@
+# ------------------------------------------------------------------------------
+# xschemrc   Geoquad leaf library over the SKY130 rc file
+# ------------------------------------------------------------------------------
+
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+set undo_type memory
+set top_is_subckt 1
