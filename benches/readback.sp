@@ -7,14 +7,15 @@
 .param fref=2.44e9
 .include lib/stand.inc
 
-* Each 210 ns setting: code 0 for 30 ns to lock, codes 0 to 3 for 15 ns each
-* in normal mode, then codes 0 to 3 for 30 ns each in test mode.
+* Each 260 ns setting: code 0 for 30 ns to lock, codes 0 to 3 for 15 ns each
+* in normal mode, then test mode with code 0 for a whole 80 ns dwell after the
+* detector is enabled and codes 1 to 3 for 30 ns each.
 ven       en_src     0  {vdd}
-vtmode    tmode_src  0  pulse(0 {vdd} 90n 100p 100p 119.8n 210n)
+vtmode    tmode_src  0  pulse(0 {vdd} 90n 100p 100p 169.8n 260n)
 vquad0    quad0_src  0  pwl(0 0 45n 0 45.1n {vdd} 60n {vdd} 60.1n 0 75n 0 75.1n {vdd} 90n {vdd} 90.1n 0
-+                       120n 0 120.1n {vdd} 150n {vdd} 150.1n 0 180n 0 180.1n {vdd} 209.9n {vdd} 210n 0) r=0
++                       170n 0 170.1n {vdd} 200n {vdd} 200.1n 0 230n 0 230.1n {vdd} 259.9n {vdd} 260n 0) r=0
 vquad1    quad1_src  0  pwl(0 0 60n 0 60.1n {vdd} 90n {vdd} 90.1n 0
-+                       150n 0 150.1n {vdd} 209.9n {vdd} 210n 0) r=0
++                       200n 0 200.1n {vdd} 259.9n {vdd} 260n 0) r=0
 
 * start-up kick for the free-running runs
 .ic v(xdut.xana.tank_p)=1.0 v(xdut.xana.tank_n)=0.6
@@ -32,7 +33,7 @@ let ref_peak  = @vref[sin][1]
 let fref      = @vref[sin][2]
 let periods   = 5
 let span_deg  = 45
-let theta_det = -90
+let theta_det = -165
 setplot
 echo "raw theta_det $&theta_det"
 
@@ -48,11 +49,11 @@ if centred gt 0
   let levels[1] = vcentre
   let levels[2] = v_high
   let lead  = 0
-  let dwell = 210n
+  let dwell = 260n
   setplot
   alter @vref[sin] = [ 0 $&ref_peak $&fref ]
   .include lib/stair.inc
-  tran $&tstep 630n 0 $&tstep
+  tran $&tstep 780n 0 $&tstep
 
   let pd = v(pd_p) - v(pd_n)
   let place = 0
@@ -68,11 +69,11 @@ if centred gt 0
       .include lib/window.inc
 
       * test mode, LO phase and detector reading at the end of the dwell
-      let ta = place*dwell + 120n + code*30n - periods/fref - 0.5n
+      let ta = place*dwell + 170n + code*30n - periods/fref - 0.5n
       set prefix = r{$&place}t{$&code}
       .include lib/window.inc
-      let read_from = place*dwell + 120n + code*30n - 3n
-      let read_to   = place*dwell + 120n + code*30n - 0.2n
+      let read_from = place*dwell + 170n + code*30n - 3n
+      let read_to   = place*dwell + 170n + code*30n - 0.2n
       let reading   = 0
       meas tran reading avg pd from=$&read_from to=$&read_to
       echo "raw reading $&place $&code $&reading"

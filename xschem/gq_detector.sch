@@ -72,23 +72,23 @@ C {lab_pin.sym} 1600 -230 0 0 {name=l16 sig_type=std_logic lab=ref_gate_n}
 C {lab_pin.sym} 1600 -170 0 0 {name=l17 sig_type=std_logic lab=vss}
 T {22 x 22: 1 pF grounds the other gate} 1630 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 200 0 0 {name=Rbias_p
-L=18
+L=4.6
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1200 170 0 0 {name=l18 sig_type=std_logic lab=ib_det}
 C {lab_pin.sym} 1200 230 0 0 {name=l19 sig_type=std_logic lab=ref_gate_p}
 C {lab_pin.sym} 1180 200 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {L 18: 19 k, corner 8 MHz with Ccouple} 1230 240 0 0 0.2 0.2 {}
+T {L 4.6: 4.9 k, settles 5 ns after enable, corner 32 MHz} 1230 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 200 0 0 {name=Rbias_n
-L=18
+L=4.6
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1600 170 0 0 {name=l21 sig_type=std_logic lab=ib_det}
 C {lab_pin.sym} 1600 230 0 0 {name=l22 sig_type=std_logic lab=ref_gate_n}
 C {lab_pin.sym} 1580 200 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {L 18: 19 k, matches Rbias_p} 1630 240 0 0 0.2 0.2 {}
+T {L 4.6: 4.9 k, matches Rbias_p} 1630 240 0 0 0.2 0.2 {}
 T {lower pair} 2000 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=Mref_p
 W=32

@@ -72,9 +72,9 @@ C {lab_pin.sym} 20 630 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {W 4: 50 uA reference of the tail} 40 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MTAIL
-W=120
+W=140
 L=0.5
-nf=30
+nf=35
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -83,7 +83,7 @@ C {lab_pin.sym} 320 570 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 600 0 1 {name=l22 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 320 630 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 600 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {W 120: 1.4 mA tail, ratio 30 at low VDS} 340 640 0 0 0.2 0.2 {}
+T {W 140: ratio 35, 1.5 mA at its 0.22 V VDS} 340 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MINP
 W=80
 L=0.15

@@ -28,26 +28,12 @@ setplot
 alter @vref[sin] = [ 0 0 $&fref ]
 
 while searching gt 0
-  alter @vctl[pwl] = [ 0 $&v_next ]
-  tran $&tstep 24n 0 $&tstep
-
-  * free-running frequency over 20 periods
-  let vd = v(lo_p) - v(lo_n)
-  let t_first = -1
-  let t_last  = -1
-  let swing   = 0
-  meas tran t_first when vd=0 rise=1 td=8n
-  meas tran t_last when vd=0 rise=21 td=8n
-  meas tran swing pp vd from=16n to=24n
-  let free_vppd = swing
+  .include freerun.inc
   let passes = passes + 1
 
-  if (t_first lt 0) or (t_last le t_first) or (swing lt 0.3)
-    * no free oscillation
-    let free_hz   = 0
+  if free_hz eq 0
     let searching = 0
   else
-    let free_hz = 20/(t_last - t_first)
     if passes gt 1
       let slope = (free_hz - f_prev)/(v_next - v_prev)
     end
@@ -81,7 +67,6 @@ while searching gt 0
   if passes ge 10
     let searching = 0
   end
-  destroy all
 end
 
 echo "raw centre $&vcentre $&free_hz $&free_vppd $&slope $&centred $&passes"

@@ -1,0 +1,30 @@
+* ------------------------------------------------------------------------------
+* freerun.inc   Free-running frequency at one control voltage
+* ------------------------------------------------------------------------------
+*
+* Control-section code. Runs 24 ns with vctl at the const v_next and the
+* reference as it stands, and leaves in the const plot free_hz, the frequency
+* of lo_p - lo_n over 20 periods from 8 ns, and free_vppd, its swing over the
+* last 8 ns. A swing under 0.3 Vppd or a missing crossing counts as no free
+* oscillation and leaves free_hz at 0. Destroys the run's plot.
+
+setplot const
+let free_hz   = 0
+let free_vppd = 0
+setplot
+
+alter @vctl[pwl] = [ 0 $&v_next ]
+tran $&tstep 24n 0 $&tstep
+
+let vd = v(lo_p) - v(lo_n)
+let t_first = -1
+let t_last  = -1
+let swing   = 0
+meas tran t_first when vd=0 rise=1 td=8n
+meas tran t_last when vd=0 rise=21 td=8n
+meas tran swing pp vd from=16n to=24n
+let free_vppd = swing
+if (t_first gt 0) and (t_last gt t_first) and (swing ge 0.3)
+  let free_hz = 20/(t_last - t_first)
+end
+destroy all
