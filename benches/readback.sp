@@ -7,15 +7,10 @@
 .param fref=2.44e9
 .include lib/stand.inc
 
-* Each 260 ns setting: code 0 for 30 ns to lock, codes 0 to 3 for 15 ns each
-* in normal mode, then test mode with code 0 for a whole 80 ns dwell after the
-* detector is enabled and codes 1 to 3 for 30 ns each.
 ven       en_src     0  {vdd}
-vtmode    tmode_src  0  pulse(0 {vdd} 90n 100p 100p 169.8n 260n)
-vquad0    quad0_src  0  pwl(0 0 45n 0 45.1n {vdd} 60n {vdd} 60.1n 0 75n 0 75.1n {vdd} 90n {vdd} 90.1n 0
-+                       170n 0 170.1n {vdd} 200n {vdd} 200.1n 0 230n 0 230.1n {vdd} 259.9n {vdd} 260n 0) r=0
-vquad1    quad1_src  0  pwl(0 0 60n 0 60.1n {vdd} 90n {vdd} 90.1n 0
-+                       200n 0 200.1n {vdd} 259.9n {vdd} 260n 0) r=0
+vtmode    tmode_src  0  pwl(0 0)
+vquad0    quad0_src  0  pwl(0 0)
+vquad1    quad1_src  0  pwl(0 0)
 
 * start-up kick for the free-running runs
 .ic v(xdut.xana.tank_p)=1.0 v(xdut.xana.tank_n)=0.6
@@ -51,6 +46,27 @@ if centred gt 0
   let lead  = 0
   let dwell = 260n
   setplot
+  * each 260 ns setting: code 0 for 30 ns to lock, codes 0 to 3 for 15 ns
+  * each in normal mode, then test mode with code 0 for a whole 80 ns dwell
+  * after the detector is enabled and codes 1 to 3 for 30 ns each
+  setplot const
+  let period  = dwell
+  let repeats = 3
+  compose toggles values 45n 60n 75n 90n 170n 200n 230n 260n
+  setplot
+  .include lib/toggle.inc
+  alter @vquad0[pwl] = wave
+  setplot const
+  compose toggles values 60n 90n 200n 260n
+  setplot
+  .include lib/toggle.inc
+  alter @vquad1[pwl] = wave
+  setplot const
+  compose toggles values 90n 260n
+  setplot
+  .include lib/toggle.inc
+  alter @vtmode[pwl] = wave
+
   alter @vref[sin] = [ 0 $&ref_peak $&fref ]
   .include lib/stair.inc
   tran $&tstep 780n 0 $&tstep

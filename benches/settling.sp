@@ -9,7 +9,7 @@
 
 ven       en_src     0  {vdd}
 vtmode    tmode_src  0  0
-vquad0    quad0_src  0  pwl(0 0 40n 0 40.1n {vdd})
+vquad0    quad0_src  0  pwl(0 0)
 vquad1    quad1_src  0  0
 
 * start-up kick for the free-running runs
@@ -37,6 +37,7 @@ if centred gt 0
 
   * code 0 to 1 at 40 ns, control from -40 to +40 deg at 120 ns
   alter @vref[sin] = [ 0 $&ref_peak $&fref ]
+  alter @vquad0[pwl] = [ 0 0 40n 0 40.1n $&vsup ]
   alter @vctl[pwl] = [ 0 $&v_low 120n $&v_low 120.1n $&v_high ]
   tran $&tstep 200n 0 $&tstep
 

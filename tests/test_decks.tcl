@@ -205,3 +205,10 @@ test span_extends_a_short_side {
     lassign [measure::record [run_case span_known {gain=500 gain=100}] span] span low high
     near $high [expr {0.9 - 0.12 * sin(40 * acos(-1) / 180) / sin(12 * acos(-1) / 180)}] 0.005
 }
+
+test toggle_levels {
+    set levels [measure::records [run_case toggle_known] level]
+    foreach record $levels expected {0 1.8 0 1.8 0 1.8 0 1.8} {
+        near [lindex $record 1] $expected 1e-3
+    }
+}
