@@ -32,28 +32,35 @@ setplot
 .include lib/centre.inc
 
 if centred gt 0
-  * 10 MHz steps: ten up, back to the centre for two dwells, ten down
+  * detuning steps that shrink towards the lock edge, where the phase moves
+  * fastest: eight up, back to the centre for two dwells, eight down
   setplot const
-  let steps  = 10
+  compose detuning values 20e6 38e6 52e6 62e6 69e6 75e6 80e6 85e6
+  let steps  = length(detuning)
   let levels = vector(2*steps + 3)
-  let level  = 0
+  let levels[0] = vcentre
+  let level = 1
   while level le steps
-    let levels[level] = vcentre + level*10e6/slope
+    let pick = level - 1
+    let levels[level] = vcentre + detuning[pick]/slope
     let level = level + 1
   end
   let levels[level] = vcentre
   let level = level + 1
+  let levels[level] = vcentre
+  let level = level + 1
   while level lt 2*steps + 3
-    let levels[level] = vcentre - (level - steps - 2)*10e6/slope
+    let pick = level - steps - 3
+    let levels[level] = vcentre - detuning[pick]/slope
     let level = level + 1
   end
   let lead  = 30n
-  let dwell = 18n
+  let dwell = 20n
   setplot
 
   alter @vref[sin] = [ 0 $&ref_peak $&fref ]
   .include lib/stair.inc
-  tran $&tstep 444n 0 $&tstep
+  tran $&tstep 410n 0 $&tstep
 
   let setting = 0
   while setting lt 2*steps + 3

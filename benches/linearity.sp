@@ -4,7 +4,8 @@
 * DUT and sources
 * ------------------------------------------------------------------------------
 
-.param fref=2.44e9
+.param fref=2.44e9 stretch=0
+.csparam stretch_on={stretch}
 .include lib/stand.inc
 
 ven       en_src     0  {vdd}
@@ -33,10 +34,10 @@ setplot
 .include lib/centre.inc
 
 if centred gt 0
-  * +-40 deg for the row, then +-55 deg for the stretch row
-  foreach span_set 40 55
+  * +-40 deg for the row, then +-55 deg for the stretch row where asked
+  while span le stretch_on
     setplot const
-    let span_deg = $span_set
+    let span_deg = 40 + 15*span
     setplot
     .include lib/span.inc
 

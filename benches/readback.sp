@@ -43,33 +43,33 @@ if centred gt 0
   let levels[0] = v_low
   let levels[1] = vcentre
   let levels[2] = v_high
-  let lead  = 0
-  let dwell = 260n
+  let lead  = 30n
+  let dwell = 220n
   setplot
-  * each 260 ns setting: code 0 for 30 ns to lock, codes 0 to 3 for 15 ns
-  * each in normal mode, then test mode with code 0 for a whole 80 ns dwell
-  * after the detector is enabled and codes 1 to 3 for 30 ns each
+  * each 220 ns setting, after 30 ns to lock: code 0 for 35 ns, codes 1 to 3
+  * for 10 ns each in normal mode, then test mode with code 0 for a whole
+  * 80 ns dwell after the detector is enabled and codes 1 to 3 for 25 ns each
   setplot const
   let period  = dwell
   let repeats = 3
-  compose toggles values 45n 60n 75n 90n 170n 200n 230n 260n
+  compose toggles values 65n 75n 85n 95n 175n 200n 225n 250n
   setplot
   .include lib/toggle.inc
   alter @vquad0[pwl] = wave
   setplot const
-  compose toggles values 60n 90n 200n 260n
+  compose toggles values 75n 95n 200n 250n
   setplot
   .include lib/toggle.inc
   alter @vquad1[pwl] = wave
   setplot const
-  compose toggles values 90n 260n
+  compose toggles values 95n 250n
   setplot
   .include lib/toggle.inc
   alter @vtmode[pwl] = wave
 
   alter @vref[sin] = [ 0 $&ref_peak $&fref ]
   .include lib/stair.inc
-  tran $&tstep 780n 0 $&tstep
+  tran $&tstep 690n 0 $&tstep
 
   let pd = v(pd_p) - v(pd_n)
   let place = 0
@@ -77,19 +77,19 @@ if centred gt 0
     let code = 0
     while code lt 4
       * normal mode, two windows at the end of the code's dwell
-      let ta = place*dwell + 45n + code*15n - 2*periods/fref - 0.5n
+      let ta = lead + place*dwell + 35n + code*10n - 2*periods/fref - 0.5n
       set prefix = r{$&place}n{$&code}a
       .include lib/window.inc
-      let ta = place*dwell + 45n + code*15n - periods/fref - 0.5n
+      let ta = lead + place*dwell + 35n + code*10n - periods/fref - 0.5n
       set prefix = r{$&place}n{$&code}b
       .include lib/window.inc
 
       * test mode, LO phase and detector reading at the end of the dwell
-      let ta = place*dwell + 170n + code*30n - periods/fref - 0.5n
+      let ta = lead + place*dwell + 145n + code*25n - periods/fref - 0.5n
       set prefix = r{$&place}t{$&code}
       .include lib/window.inc
-      let read_from = place*dwell + 170n + code*30n - 3n
-      let read_to   = place*dwell + 170n + code*30n - 0.2n
+      let read_from = lead + place*dwell + 145n + code*25n - 3n
+      let read_to   = lead + place*dwell + 145n + code*25n - 0.2n
       let reading   = 0
       meas tran reading avg pd from=$&read_from to=$&read_to
       echo "raw reading $&place $&code $&reading"

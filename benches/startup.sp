@@ -14,7 +14,7 @@ vquad1    quad1_src  0  0
 
 * Transient devices are silent, so the tank gets a seeded noise current of the
 * density that .noise finds at its terminals; trrandom repeats with the seed.
-inoise    xdut.xana.tank_p  xdut.xana.tank_n  dc 0 ac 1 trrandom(2 10p 0 {noise_sigma})
+inoise    xdut.xana.tank_p  xdut.xana.tank_n  dc 0 ac 1 trrandom(2 20p 0 {noise_sigma})
 
 * ------------------------------------------------------------------------------
 * Control
@@ -24,7 +24,7 @@ inoise    xdut.xana.tank_p  xdut.xana.tank_n  dc 0 ac 1 trrandom(2 10p 0 {noise_
 setplot const
 let vsup     = @vsup[dc]
 let fref     = @vref[sin][2]
-let run_ns   = 250
+let run_ns   = 220
 setplot
 
 * reference at zero: injection biased, nothing injected
@@ -37,7 +37,7 @@ alter @vref[sin] = [ 0 0 $&fref ]
 noise v(xdut.xana.tank_p,xdut.xana.tank_n) inoise lin 1 $&fref $&fref
 setplot const
 let density = noise1.inoise_spectrum
-let sigma   = density*sqrt(0.5/10p)
+let sigma   = density*sqrt(0.5/20p)
 setplot
 echo "raw noise $&density $&sigma"
 
@@ -47,7 +47,7 @@ alterparam noise_sigma = $&sigma
 reset
 alter @vref[sin] = [ 0 0 $&fref ]
 save v(xdut.xana.tank_p) v(xdut.xana.tank_n)
-tran $&tstep 250n 0 $&tstep
+tran $&tstep 220n 0 $&tstep
 
 let tank    = abs(v(xdut.xana.tank_p) - v(xdut.xana.tank_n))
 let t_start = -1

@@ -197,7 +197,12 @@ proc post::linearity {records} {
     }
     set table [measure::phasors $records]
     set settings [measure::records $records setting]
+    set spans [lsort -unique [lmap record $settings {expr {int([lindex $record 0])}}]]
     foreach name $names span {0 1} {
+        if {$span ni $spans} {
+            puts "span $span: not run"
+            continue
+        }
         set xs {}
         set ys {}
         set unlocked 0
@@ -250,8 +255,8 @@ proc post::finerange {records} {
         return
     }
     set table [measure::phasors $records]
-    set up [reach $table 0 10]
-    set down [reach $table 12 22]
+    set up [reach $table 0 8]
+    set down [reach $table 10 18]
     puts [format "reach: %.2f deg up, %.2f deg down" $up $down]
     if {$up < 0 || $down < 0} {
         puts "centre: not locked"

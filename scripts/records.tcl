@@ -45,8 +45,8 @@ proc raw {folder bench corner} {
 set tuning   [simulate tuning tuning $corners]
 set varactor [simulate varactor varactor $corners]
 set op       [simulate vco_op vco_op $corners --schematic]
-set coarse   [simulate linearity_2p5 linearity {tt}]
-set fine     [simulate linearity_1p25 linearity {tt} --at tmax=1.25e-12]
+set coarse   [simulate linearity_2p5 linearity {tt} --at stretch=1]
+set fine     [simulate linearity_1p25 linearity {tt} --at tmax=1.25e-12 --at stretch=1]
 
 # ------------------------------------------------------------------------------
 # Tables

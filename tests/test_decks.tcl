@@ -143,19 +143,19 @@ test post_settling_known {
 
 test post_finerange_known {
     set phases {}
-    for {set setting 0} {$setting <= 22} {incr setting} {
-        if {$setting <= 10} {
-            set phase [expr {$setting <= 8 ? 10 + 7 * $setting : 10 + 56 + 50 * ($setting - 8)}]
-        } elseif {$setting <= 12} {
+    for {set setting 0} {$setting <= 18} {incr setting} {
+        if {$setting <= 8} {
+            set phase [expr {$setting <= 6 ? 10 + 7 * $setting : 10 + 42 + 50 * ($setting - 6)}]
+        } elseif {$setting <= 10} {
             set phase 10
         } else {
-            set phase [expr {10 - 6 * ($setting - 12)}]
+            set phase [expr {10 - 6 * ($setting - 10)}]
         }
-        set drift [expr {$setting == 9 ? 10 : 0}]
+        set drift [expr {$setting == 7 ? 10 : 0}]
         lappend phases n${setting}a [expr {$phase - $drift}] n${setting}b $phase
     }
     set figures [run_post finerange [list $centred_line {*}[raw_windows $phases]]]
-    near [dict get $figures range_deg] 56 1e-3
+    near [dict get $figures range_deg] 42 1e-3
 }
 
 test post_readback_known {
