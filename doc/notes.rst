@@ -68,3 +68,52 @@ seen by any row yet; it is listed in signoff/pending.
 The start-up bench's .save card restricted the noise analysis too, which then
 saved no data and ran nothing. The bench now names its saved nodes with a save
 command after the noise analysis.
+
+8. Centring stopped far from the band
+-------------------------------------
+
+At ff_hot the second search point (vctrl 1.39 V, 2.18 GHz) gave only 0.17 Vppd
+on the LO, because the selector's load coil passes little that far below
+2.44 GHz, and the search took it for a dead oscillator. The frequency is now
+taken wherever the LO crosses zero with at least 0.05 Vppd, and the 0.3 Vppd
+of free oscillation is required at the centre only.
+
+9. Fine range read in coarse steps
+----------------------------------
+
+At ss_cold and 2.48 GHz the search ended after two passes, with the secant
+slope taken over half the control range (-236 MHz/V) where the local slope is
+about twice that. The staircase then stepped twice as far as meant and read
+38 degrees. The centring now takes the local slope from one more run 20 mV off
+the centre whenever its last secant spans more than 50 mV, and the staircase
+steps shrink towards the lock edge (20, 38, 52, 62, 69, 75, 80 and 85 MHz). The
+same corner then read 88 degrees.
+
+10. Readback probe disturbed by its own code schedule
+----------------------------------------------------
+
+The readback bench's code and tmode sources ran their schedule in every
+transient, so during the span search the code stepped under the probe and the
+phase moved by 90 degrees between probe steps. The schedule is now loaded into
+those sources only for the measured run. The settling bench had the same
+hazard and is loaded the same way.
+
+11. Detector enable too slow for one dwell
+------------------------------------------
+
+The detector's lower-pair gates were biased through 19 kohm from the
+enable-switched bias node, a 19 ns time constant with the 1 pF coupling
+capacitor, so the readings of the first code after tmode rose had not settled.
+The bias resistors are now 4.9 kohm (5 ns, a 32 MHz high-pass corner), and the
+bench gives the first code a whole 80 ns dwell after tmode rises, as the test
+sequence will.
+
+12. LO swing at ff_hot
+----------------------
+
+At ff_hot and 2.40 GHz the LO swing was 0.46 Vppd against 0.5, with 0.92 Vppd
+on the selector output: the output amplifier, loaded by 100 fF of mixer port,
+75 fF of detector and dummy gates and its own drains on 310 ohm, had its pole
+near the band. Its coupling capacitors went from 0.2 to 0.52 pF, its tail from
+2.0 to 2.3 mA and its loads from 310 to 270 ohm, which keeps the LO common mode
+at VDD - 0.31 V.

@@ -61,7 +61,7 @@ proc post::function_tt {records} {
 }
 
 proc post::function {records} {
-    if {![centred $records {locked_codes}]} {
+    if {![centred $records {}]} {
         figure locked_codes 0
         return
     }

@@ -47,6 +47,7 @@ set varactor [simulate varactor varactor $corners]
 set op       [simulate vco_op vco_op $corners --schematic]
 set coarse   [simulate linearity_2p5 linearity {tt} --at stretch=1]
 set fine     [simulate linearity_1p25 linearity {tt} --at tmax=1.25e-12 --at stretch=1]
+set weak     [simulate weak_reference quadrant {tt} --at fref=2.44e9 --at ref_open=0.005]
 
 # ------------------------------------------------------------------------------
 # Tables
@@ -192,6 +193,25 @@ foreach {label folder} [list 2.5 $coarse 1.25 $fine] {
     lappend rows [list $label [dict get $found error_deg] [dict get $found error55_deg]]
 }
 table {{Maximum step (ps)} {Error over +-40 deg (deg)} {Error over +-55 deg (deg)}} $rows
+
+# weak reference
+line "5. Reference too weak to lock"
+line "-----------------------------"
+line ""
+line "Bench quadrant was run at tt and 2.44 GHz with the reference at 5 mV peak"
+line "open circuit (-42 dBm) in place of 0.2 V. Its figures as printed, and the"
+line "lines in which it says why, are below."
+line ""
+line "::"
+line ""
+foreach run [glob [file join $weak spec quadrant tt* post.log]] {
+    set handle [open $run]
+    foreach textline [split [string trim [read $handle]] "\n"] {
+        line "   " $textline
+    }
+    close $handle
+}
+line ""
 
 set handle [open [file join doc records.rst] w]
 puts $handle [join $lines "\n"]

@@ -45,7 +45,8 @@ foreach config [glob signoff/*.toml] {
             set worst max
         }
         set about [expr {[regexp -line {^about\s*=\s*"([^"]*)"} $body -> words] ? $words : $row}]
-        dict set rows $row [list $limit $unit $worst $about]
+        set bench [expr {[regexp -line {^figure\s*=\s*"(\w+)\.} $body -> source] ? $source : ""}]
+        dict set rows $row [list $limit $unit $worst $about $bench]
     }
 }
 
@@ -78,14 +79,14 @@ foreach line [lrange [split [read $handle] "\n"] 2 end] {
 }
 close $handle
 
-puts "| Row | Limit | Unit | [join $corners { | }] | Status |"
-puts "|---|---|---|[string repeat ---| [llength $corners]]---|"
+puts "| Row | Bench | Limit | Unit | [join $corners { | }] | Status |"
+puts "|---|---|---|---|[string repeat ---| [llength $corners]]---|"
 dict for {row properties} $rows {
-    lassign $properties limit unit - about
+    lassign $properties limit unit - about bench
     set cells {}
     foreach corner $corners {
         lappend cells [expr {[dict exists $found $row $corner] ? [format %.3g [dict get $found $row $corner]] : "-"}]
     }
     set words [expr {[dict exists $status $about] ? [dict get $status $about] : "not run"}]
-    puts "| $row | $limit | $unit | [join $cells { | }] | $words |"
+    puts "| $row | $bench | $limit | $unit | [join $cells { | }] | $words |"
 }

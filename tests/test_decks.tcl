@@ -61,9 +61,15 @@ test centre_out_of_reach {
 }
 
 test centre_dead_oscillator {
-    set centre [measure::centre [run_case centre_known {amp=0.5 amp=0.05}]]
+    set centre [measure::centre [run_case centre_known {amp=0.5 amp=0}]]
     near [dict get $centre centred] 0 0
     near [dict get $centre free_hz] 0 0
+}
+
+test centre_weak_oscillator {
+    set centre [measure::centre [run_case centre_known {amp=0.5 amp=0.05}]]
+    near [dict get $centre centred] 0 0
+    near [dict get $centre free_vppd] 0.1 0.01
 }
 
 # ------------------------------------------------------------------------------

@@ -34,8 +34,8 @@ C {lab_pin.sym} 220 300 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {W 4: 50 uA reference diode} 260 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=Mtail
 L=0.5
-W=176
-nf=44
+W=204
+nf=51
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -49,11 +49,11 @@ C {lab_pin.sym} 220 470 0 0 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 180 500 0 0 {name=l6 sig_type=std_logic lab=ib_out}
 C {lab_pin.sym} 220 530 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 500 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {W 176: 44 x diode, 2.0 mA at 0.26 V} 260 450 0 0 0.2 0.2 {}
+T {W 204: 51 x diode, 2.3 mA at 0.26 V} 260 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 700 0 0 {name=Mp
 L=0.15
-W=60
-nf=12
+W=70
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,11 +67,11 @@ C {lab_pin.sym} 220 670 0 0 {name=l9 sig_type=std_logic lab=lo_n}
 C {lab_pin.sym} 180 700 0 0 {name=l10 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 220 730 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 700 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {W 60: switches 2 mA on 0.3 V peak} 260 650 0 0 0.2 0.2 {}
+T {W 70: switches 2.3 mA on 0.3 V peak} 260 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 900 0 0 {name=Mn
 L=0.15
-W=60
-nf=12
+W=70
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -85,11 +85,11 @@ C {lab_pin.sym} 220 870 0 0 {name=l13 sig_type=std_logic lab=lo_p}
 C {lab_pin.sym} 180 900 0 0 {name=l14 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 220 930 0 0 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 900 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {W 60: switches 2 mA on 0.3 V peak} 260 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1100 0 0 {name=Ccouple_p model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {W 70: switches 2.3 mA on 0.3 V peak} 260 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1100 0 0 {name=Ccouple_p model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1070 0 0 {name=l17 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 200 1130 0 0 {name=l18 sig_type=std_logic lab=gate_p}
-T {10 x 10: 0.2 pF, large against the gate} 260 1050 0 0 0.2 0.2 {}
+T {16 x 16: 0.52 pF, loses 15 % to the gate} 260 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1300 0 0 {name=Rgate_p
 W=1
 L=30
@@ -102,18 +102,18 @@ C {lab_pin.sym} 180 1300 0 0 {name=l21 sig_type=std_logic lab=vss}
 T {L 30: 10 kohm, corner far below the band} 260 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=Rload_p
 W=3
-L=1.6
+L=1.36
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 1470 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 1530 0 0 {name=l23 sig_type=std_logic lab=lo_p}
 C {lab_pin.sym} 180 1500 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {L 1.6: 310 ohm, 1 mA drops 0.3 V} 260 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1700 0 0 {name=Ccouple_n model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {L 1.36: 270 ohm, 1.15 mA drops 0.31 V} 260 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1700 0 0 {name=Ccouple_n model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1670 0 0 {name=l25 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 200 1730 0 0 {name=l26 sig_type=std_logic lab=gate_n}
-T {10 x 10: 0.2 pF, large against the gate} 260 1650 0 0 0.2 0.2 {}
+T {16 x 16: 0.52 pF, loses 15 % to the gate} 260 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 300 0 0 {name=Rgate_n
 W=1
 L=30
@@ -126,14 +126,14 @@ C {lab_pin.sym} 780 300 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {L 30: 10 kohm, corner far below the band} 860 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=Rload_n
 W=3
-L=1.6
+L=1.36
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 800 470 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 530 0 0 {name=l31 sig_type=std_logic lab=lo_n}
 C {lab_pin.sym} 780 500 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {L 1.6: 310 ohm, 1 mA drops 0.3 V} 860 450 0 0 0.2 0.2 {}
+T {L 1.36: 270 ohm, 1.15 mA drops 0.31 V} 860 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 700 0 0 {name=Rbias_top
 W=1
 L=21

@@ -8,8 +8,11 @@
 * (the maximum step). The
 * reference is held at zero, so the injection pair is biased but injects
 * nothing, and the secant search on vctl runs until the free-running frequency
-* lies within 0.5 MHz of fref. Leaves vcentre, slope (Hz/V) and centred (1 or 0)
-* in the const plot and prints one 'raw centre' line.
+* lies within 0.5 MHz of fref. The oscillator counts as free-running only with
+* at least 0.3 Vppd on the LO at the centre. Where the last secant spans more
+* than 50 mV, one more run 20 mV off the centre gives the local slope. Leaves
+* vcentre, slope (Hz/V) and centred (1 or 0) in the const plot and prints one
+* 'raw centre' line.
 
 * search state
 setplot const
@@ -39,7 +42,7 @@ while searching gt 0
     end
     if (passes gt 1) and (abs(free_hz - fref) le 0.5e6)
       let vcentre   = v_next
-      let centred   = 1
+      let centred   = free_vppd ge 0.3
       let searching = 0
     else
       if passes eq 1
@@ -67,6 +70,20 @@ while searching gt 0
   if passes ge 10
     let searching = 0
   end
+end
+
+* local slope
+if (centred gt 0) and (abs(vcentre - v_prev) gt 0.05)
+  let centre_hz   = free_hz
+  let centre_vppd = free_vppd
+  let v_next = vcentre + 0.02
+  .include freerun.inc
+  let passes = passes + 1
+  if free_hz gt 0
+    let slope = (free_hz - centre_hz)/0.02
+  end
+  let free_hz   = centre_hz
+  let free_vppd = centre_vppd
 end
 
 echo "raw centre $&vcentre $&free_hz $&free_vppd $&slope $&centred $&passes"

@@ -5,8 +5,9 @@
 * Control-section code. Runs 24 ns with vctl at the const v_next and the
 * reference as it stands, and leaves in the const plot free_hz, the frequency
 * of lo_p - lo_n over 20 periods from 8 ns, and free_vppd, its swing over the
-* last 8 ns. A swing under 0.3 Vppd or a missing crossing counts as no free
-* oscillation and leaves free_hz at 0. Destroys the run's plot.
+* last 8 ns. A missing crossing or a swing under 0.05 Vppd leaves free_hz at 0.
+* The swing is judged again at the centre, since far from the band the load
+* coil passes little. Destroys the run's plot.
 
 setplot const
 let free_hz   = 0
@@ -24,7 +25,7 @@ meas tran t_first when vd=0 rise=1 td=8n
 meas tran t_last when vd=0 rise=21 td=8n
 meas tran swing pp vd from=16n to=24n
 let free_vppd = swing
-if (t_first gt 0) and (t_last gt t_first) and (swing ge 0.3)
+if (t_first gt 0) and (t_last gt t_first) and (swing ge 0.05)
   let free_hz = 20/(t_last - t_first)
 end
 destroy all

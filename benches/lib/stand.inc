@@ -16,8 +16,9 @@
 vsup      vdd        0       {vdd}
 iiref     vdd        iref    50u
 
-* reference, -10 dBm from 50 ohm
-vref      ref_src    0       sin(0 0.2 {fref})
+* reference, -10 dBm from 50 ohm: 0.2 V peak open circuit
+.param ref_open=0.2
+vref      ref_src    0       sin(0 {ref_open} {fref})
 rref      ref_src    ref_in  50
 
 * control DAC
