@@ -117,3 +117,13 @@ on the selector output: the output amplifier, loaded by 100 fF of mixer port,
 near the band. Its coupling capacitors went from 0.2 to 0.52 pF, its tail from
 2.0 to 2.3 mA and its loads from 310 to 270 ohm, which keeps the LO common mode
 at VDD - 0.31 V.
+
+13. Readback schedule cut too short
+-----------------------------------
+
+To save simulation time the readback setting was once cut from 220 to 180 ns,
+with 25 ns after each control step before the first normal-mode window and
+50 ns for the first code after tmode rose. The mode-change row then read 1.35
+degrees at tt and 2.40 GHz, against 0.67 with the longer schedule, because the
+oscillator had not finished settling from the control step when the
+normal-mode phase was taken. The 220 ns setting was kept.

@@ -20,7 +20,7 @@ while probe_index lt 10
   let probe_index = probe_index + 1
 end
 let lead   = 30n
-let dwell  = 20n
+let dwell  = 16n
 let probe  = vector(10)
 let steady = vector(10)
 let v_low  = vcentre
@@ -29,7 +29,7 @@ setplot
 
 alter @vref[sin] = [ 0 $&ref_peak $&fref ]
 .include stair.inc
-tran $&tstep 230n 0 $&tstep
+tran $&tstep 190n 0 $&tstep
 
 * phase of each step, and whether its two half windows agree
 let probe_index = 0

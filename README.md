@@ -60,7 +60,12 @@ The ports of `geoquad` are listed below. Logic levels are 0 and VDD.
 | lo_p, lo_n | output | LO to the mixer, 100 fF per side |
 | pd_p, pd_n | output | detector output, valid in test mode |
 
+## 3. Results
+
+RESULTS_INTRO
+
 RESULTS_TABLE
+
 
 ## 4. Use
 
@@ -86,6 +91,38 @@ Other targets are listed below.
 
 CI (.ci/run) builds the netlists, runs `make test`, and runs `signoff run` on
 every configuration in signoff/.
+
+## 6. Verification
+
+Every row of the specification has its bench, an ngspice deck under benches/
+that instantiates `geoquad` (or, for quadmc, the filter, selector and output
+amplifier alone), feeds the supply as {vdd} and the reference as {fref} at
+-10 dBm from 50 ohm, and loads lo_p and lo_n with 100 fF each. The benches
+share their control-section code in benches/lib:
+
+| File | What it does |
+|---|---|
+| centre.inc | secant search on vctrl for the free-running centre of the assembled circuit, reference at zero, within 0.5 MHz; fails on a centre out of reach or a dead oscillator |
+| freerun.inc | free-running frequency and swing at one control voltage |
+| span.inc | control voltages of a given fine phase each side, from a staircase of 15 MHz steps |
+| stair.inc, toggle.inc | control staircases and logic schedules as PWL sources |
+| phasor.inc, window.inc | phase of the fundamental over whole periods of the reference |
+
+Every phase run, centring included, has one maximum step of 2.5 ps (the
+parameter tmax). Each deck prints raw lines, and scripts/post.tcl turns them
+into figures: phases are wrapped to (-180, 180], the code step is taken as +90
+degrees, errors are printed as magnitudes, and a run that did not centre or
+lock prints nan, which fails its row. The measurement code has its own tests
+(`make test`), with known-answer signals, both orders wherever a worst is
+picked, and missing or garbled input.
+
+Start-up is timed from en rising to 0.6 Vppd on the tank with injection off.
+Since transient devices are silent, the tank gets a seeded noise current whose
+density is taken from a .noise analysis of the biased circuit. The fault
+weak_pair (tests/faults/weak_pair.patch) draws the cross-coupled pair at W 3
+in place of W 30, and must fail the startup row.
+
+CI_TIME
 
 ## 5. Files
 
