@@ -54,7 +54,7 @@ if centred gt 0
     let levels[level] = vcentre - detuning[pick]/slope
     let level = level + 1
   end
-  let lead  = 30n
+  let onset  = 30n
   let dwell = 20n
   setplot
 
@@ -66,10 +66,10 @@ if centred gt 0
   while setting lt 2*steps + 3
     let level_now = levels[setting]
     echo "raw setting 0 $&setting $&level_now"
-    let ta = lead + (setting + 1)*dwell - 2*periods/fref - 0.5n
+    let ta = onset + (setting + 1)*dwell - 2*periods/fref - 0.5n
     set prefix = n{$&setting}a
     .include lib/window.inc
-    let ta = lead + (setting + 1)*dwell - periods/fref - 0.5n
+    let ta = onset + (setting + 1)*dwell - periods/fref - 0.5n
     set prefix = n{$&setting}b
     .include lib/window.inc
     let setting = setting + 1

@@ -43,7 +43,7 @@ if centred gt 0
 
     setplot const
     let levels = v_low + (v_high - v_low)*vector(7)/6
-    let lead   = 40n
+    let onset  = 40n
     let dwell  = 30n
     setplot
     .include lib/stair.inc
@@ -53,10 +53,10 @@ if centred gt 0
     while setting lt 7
       let level_now = levels[setting]
       echo "raw setting $&span $&setting $&level_now"
-      let ta = lead + (setting + 1)*dwell - 2*periods/fref - 0.5n
+      let ta = onset + (setting + 1)*dwell - 2*periods/fref - 0.5n
       set prefix = s{$&span}n{$&setting}a
       .include lib/window.inc
-      let ta = lead + (setting + 1)*dwell - periods/fref - 0.5n
+      let ta = onset + (setting + 1)*dwell - periods/fref - 0.5n
       set prefix = s{$&span}n{$&setting}b
       .include lib/window.inc
       let setting = setting + 1

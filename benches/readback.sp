@@ -43,7 +43,7 @@ if centred gt 0
   let levels[0] = v_low
   let levels[1] = vcentre
   let levels[2] = v_high
-  let lead  = 30n
+  let onset  = 30n
   let dwell = 220n
   setplot
   * each 220 ns setting, after 30 ns to lock: code 0 for 35 ns, codes 1 to 3
@@ -77,19 +77,19 @@ if centred gt 0
     let code = 0
     while code lt 4
       * normal mode, two windows at the end of the code's dwell
-      let ta = lead + place*dwell + 35n + code*10n - 2*periods/fref - 0.5n
+      let ta = onset + place*dwell + 35n + code*10n - 2*periods/fref - 0.5n
       set prefix = r{$&place}n{$&code}a
       .include lib/window.inc
-      let ta = lead + place*dwell + 35n + code*10n - periods/fref - 0.5n
+      let ta = onset + place*dwell + 35n + code*10n - periods/fref - 0.5n
       set prefix = r{$&place}n{$&code}b
       .include lib/window.inc
 
       * test mode, LO phase and detector reading at the end of the dwell
-      let ta = lead + place*dwell + 145n + code*25n - periods/fref - 0.5n
+      let ta = onset + place*dwell + 145n + code*25n - periods/fref - 0.5n
       set prefix = r{$&place}t{$&code}
       .include lib/window.inc
-      let read_from = lead + place*dwell + 145n + code*25n - 3n
-      let read_to   = lead + place*dwell + 145n + code*25n - 0.2n
+      let read_from = onset + place*dwell + 145n + code*25n - 3n
+      let read_to   = onset + place*dwell + 145n + code*25n - 0.2n
       let reading   = 0
       meas tran reading avg pd from=$&read_from to=$&read_to
       echo "raw reading $&place $&code $&reading"

@@ -44,7 +44,165 @@ code quad1 quad0 = 00, 01, 10, 11 steps the LO by +90 degrees a code.
 4. Characteristics
 ------------------
 
-CHARACTERISTICS
+The characteristics below are the rows of the specification and the
+project's own rows (mode_change, selector_stress), each with its worst figure
+at each corner. They come from the schematic, from `signoff run
+signoff/geoquad.toml` in CI on commit ccfaa13; a dash is a corner at which the
+row is not run. Units are those of the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Conditions
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - function_typical
+     - tt, 2.40, 2.44 and 2.48 GHz, four codes
+     - at least 12 states
+     - 12
+     - -
+     - -
+     - function_tt
+   * - function_corners
+     - test mode, 2.44 GHz, four codes
+     - at least 4 codes
+     - 4
+     - 4
+     - 4
+     - function
+   * - startup
+     - 2.44 GHz reference at zero, en rising
+     - at most 200 ns
+     - 10.8
+     - 10.3
+     - 15
+     - startup
+   * - fine_range
+     - 2.40 and 2.48 GHz, each side of centre
+     - at least 50 deg
+     - 70.7
+     - 72
+     - 53.4
+     - finerange
+   * - linearity
+     - 2.44 GHz, seven settings over +-40 deg
+     - at most 5 deg
+     - 0.658
+     - 0.747
+     - 0.716
+     - linearity
+   * - quadrant_step
+     - 2.40 and 2.48 GHz, centre
+     - at most 4 deg
+     - 0.0675
+     - 3.38
+     - 1.65
+     - quadrant
+   * - quadrant_sigma_01
+     - 30 mismatch samples, tt
+     - at most 1.5 deg
+     - 0.19
+     - -
+     - -
+     - quadmc
+   * - quadrant_sigma_12
+     - 30 mismatch samples, tt
+     - at most 1.5 deg
+     - 0.189
+     - -
+     - -
+     - quadmc
+   * - quadrant_sigma_23
+     - 30 mismatch samples, tt
+     - at most 1.5 deg
+     - 0.19
+     - -
+     - -
+     - quadmc
+   * - quadrant_sigma_30
+     - 30 mismatch samples, tt
+     - at most 1.5 deg
+     - 0.191
+     - -
+     - -
+     - quadmc
+   * - swing
+     - 100 fF per side, four codes
+     - at least 0.5 Vppd
+     - 1.06
+     - 0.826
+     - 0.633
+     - quadrant
+   * - swing_flatness
+     - four codes
+     - at most 1 dB
+     - 0.0307
+     - 0.0582
+     - 0.0391
+     - quadrant
+   * - settling_code
+     - 50 ns after a code step
+     - at most 2 deg
+     - 0.00557
+     - 0.00329
+     - 0.00173
+     - settling
+   * - settling_control
+     - 50 ns after vctrl from -40 to +40 deg
+     - at most 2 deg
+     - 0.00738
+     - 0.0175
+     - 0.0109
+     - settling
+   * - readback
+     - centre and fine phases of +-45 deg
+     - at most 6 deg
+     - 3.68
+     - 4.61
+     - 3.12
+     - readback
+   * - supply_current
+     - tt, locked, test mode off
+     - at most 15 mA
+     - 9.39
+     - -
+     - -
+     - quadrant
+   * - fine_range_stretch
+     - as fine_range (stretch)
+     - at least 55 deg
+     - 70.7
+     - 72
+     - 53.4
+     - finerange
+   * - linearity_stretch
+     - +-55 deg (stretch)
+     - at most 7 deg
+     - -
+     - -
+     - -
+     - linearity
+   * - mode_change
+     - same code and vctrl, both modes
+     - at most 1 deg
+     - 0.684
+     - 0.923
+     - 0.99
+     - readback
+   * - selector_stress
+     - highest out_p, out_n
+     - at most 1.98 V
+     - 1.75
+     - 1.55
+     - 1.87
+     - quadrant
+
+The rows of the real-number model (model_agreement) and of the test sequencer
+have no figure yet, because neither is built.
 
 5. Fine phase
 -------------

@@ -2,15 +2,17 @@
 # records.tcl   Recorded runs outside CI, into doc/records.rst
 # ------------------------------------------------------------------------------
 #
-# usage: tclsh scripts/records.tcl CONFIG
+# usage: tclsh scripts/records.tcl CONFIG [--reuse]
+# --reuse writes the file from the runs already in build/records.
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh scripts/records.tcl CONFIG"
+if {[llength $argv] ni {1 2} || [llength $argv] == 2 && [lindex $argv 1] ne "--reuse"} {
+    puts stderr "usage: tclsh scripts/records.tcl CONFIG \[--reuse\]"
     exit 2
 }
 set config [lindex $argv 0]
+set reuse [expr {[llength $argv] == 2}]
 set corners {tt ss_cold ff_hot}
 set out [file join build records]
 file mkdir $out [file join doc plots]
@@ -21,8 +23,11 @@ file mkdir $out [file join doc plots]
 
 # One signoff sim of a bench into its own folder; returns the folder
 proc simulate {name bench corners args} {
-    global config out
+    global config out reuse
     set folder [file join $out $name]
+    if {$reuse && [file isdirectory [file join $folder spec $bench]]} {
+        return $folder
+    }
     puts "records: $name"
     if {[catch {exec signoff sim $config $bench --corner [join $corners ,] --out $folder {*}$args >& $folder.log}]} {
         # a row's miss also exits 1; only a run that printed no figures is an error
@@ -65,7 +70,7 @@ proc table {header rows} {
     foreach row [linsert $rows 0 $header] {
         set first 1
         foreach cell $row {
-            line [expr {$first ? "   * - " : "     - "} $cell]
+            line [expr {$first ? "   * - " : "     - "}] $cell
             set first 0
         }
     }
@@ -193,6 +198,11 @@ foreach {label folder} [list 2.5 $coarse 1.25 $fine] {
     lappend rows [list $label [dict get $found error_deg] [dict get $found error55_deg]]
 }
 table {{Maximum step (ps)} {Error over +-40 deg (deg)} {Error over +-55 deg (deg)}} $rows
+lassign $rows coarse_row fine_row
+line [format "The two step sizes differ by %.3f degree over +-40 degrees and by %.3f" \
+          [expr {abs([lindex $coarse_row 1] - [lindex $fine_row 1])}] [expr {abs([lindex $coarse_row 2] - [lindex $fine_row 2])}]]
+line "degree over +-55 degrees."
+line ""
 
 # weak reference
 line "5. Reference too weak to lock"

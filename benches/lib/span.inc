@@ -19,7 +19,7 @@ while probe_index lt 10
   let levels[probe_index] = vcentre + sign_of*offset*15e6/slope
   let probe_index = probe_index + 1
 end
-let lead   = 30n
+let onset  = 30n
 let dwell  = 16n
 let probe  = vector(10)
 let steady = vector(10)
@@ -34,7 +34,7 @@ tran $&tstep 190n 0 $&tstep
 * phase of each step, and whether its two half windows agree
 let probe_index = 0
 while probe_index lt 10
-  let tb = lead + (probe_index + 1)*dwell - 0.5n
+  let tb = onset + (probe_index + 1)*dwell - 0.5n
   let ta = tb - 8/fref
   let sig = v(lo_p) - v(lo_n)
   set tag = span{$&span_deg}p{$&probe_index}_lo

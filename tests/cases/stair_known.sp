@@ -7,7 +7,7 @@ rload vctrl 0 1meg
 .control
 setplot const
 let levels = vector(3)*0.1 + 0.5
-let lead   = 1n
+let onset  = 1n
 let dwell  = 1n
 setplot
 .include ../../benches/lib/stair.inc

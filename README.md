@@ -62,9 +62,51 @@ The ports of `geoquad` are listed below. Logic levels are 0 and VDD.
 
 ## 3. Results
 
-RESULTS_INTRO
+The table below gives each row's worst figure at each corner, from
+`signoff run signoff/geoquad.toml` in CI (.ci/run on a clean clone of commit
+ccfaa13, on this 8-core machine). Every figure comes from the schematic: no
+block is drawn yet, so none comes from an extracted layout. The corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V,
+85 C, R and C low). Rows with a band-edge condition ran at 2.40 and 2.48 GHz,
+linearity at 2.44 GHz, and the quadrant sigma rows from 30 mismatch samples at
+tt. The table was printed by `tclsh scripts/table.tcl` from that run's folder.
 
-RESULTS_TABLE
+The run ended SIGNOFF OPEN: every transistor row is met on the schematic, and
+the six rows of the model and the sequencer, which are not built yet, stand in
+signoff/pending with the other open items. The tightest rows are mode_change
+(0.99 degree at ff_hot against 1) and quadrant_step (3.38 degrees at ss_cold
+and 2.48 GHz against 4). The stretch fine range misses 55 degrees at ff_hot and
+2.48 GHz (53.4), and the stretch linearity over +-55 degrees is run by
+`make records` only (doc/records.rst), to keep CI within its time.
+
+| Row | Bench | Limit | Unit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| function_typical | function_tt | at least 12 | states | 12 | - | - | met on the schematic |
+| function_corners | function | at least 4 | codes | 4 | 4 | 4 | met on the schematic |
+| startup | startup | at most 200 | ns | 10.8 | 10.3 | 15 | met on the schematic |
+| fine_range | finerange | at least 50 | deg | 70.7 | 72 | 53.4 | met on the schematic |
+| linearity | linearity | at most 5 | deg | 0.658 | 0.747 | 0.716 | met on the schematic |
+| quadrant_step | quadrant | at most 4 | deg | 0.0675 | 3.38 | 1.65 | met on the schematic |
+| quadrant_sigma_01 | quadmc | at most 1.5 | deg | 0.19 | - | - | met on the schematic |
+| quadrant_sigma_12 | quadmc | at most 1.5 | deg | 0.189 | - | - | met on the schematic |
+| quadrant_sigma_23 | quadmc | at most 1.5 | deg | 0.19 | - | - | met on the schematic |
+| quadrant_sigma_30 | quadmc | at most 1.5 | deg | 0.191 | - | - | met on the schematic |
+| swing | quadrant | at least 0.5 | Vppd | 1.06 | 0.826 | 0.633 | met on the schematic |
+| swing_flatness | quadrant | at most 1 | dB | 0.0307 | 0.0582 | 0.0391 | met on the schematic |
+| settling_code | settling | at most 2 | deg | 0.00557 | 0.00329 | 0.00173 | met on the schematic |
+| settling_control | settling | at most 2 | deg | 0.00738 | 0.0175 | 0.0109 | met on the schematic |
+| readback | readback | at most 6 | deg | 3.68 | 4.61 | 3.12 | met on the schematic |
+| supply_current | quadrant | at most 15 | mA | 9.39 | - | - | met on the schematic |
+| fine_range_stretch | finerange | at least 55 | deg | 70.7 | 72 | 53.4 | missed on the schematic (stretch) |
+| linearity_stretch | linearity | at most 7 | deg | - | - | - | not measured (stretch) |
+| model_agreement | model | at most 3 | deg | - | - | - | not measured |
+| sequencer_bench | sequencer | at most 0 | failures | - | - | - | not measured |
+| sequencer_reset | sequencer | at most 0 | outputs | - | - | - | not measured |
+| sequencer_setup_slack | flow | at least 0 | ns | - | - | - | not measured |
+| sequencer_hold_slack | flow | at least 0 | ns | - | - | - | not measured |
+| sequencer_violations | flow | at most 0 | violations | - | - | - | not measured |
+| mode_change | readback | at most 1 | deg | 0.684 | 0.923 | 0.99 | met on the schematic |
+| selector_stress | quadrant | at most 1.98 | V | 1.75 | 1.55 | 1.87 | met on the schematic |
 
 
 ## 4. Use
@@ -87,7 +129,7 @@ Other targets are listed below.
 | make netlists | leaf netlists from the schematics into build/xschem |
 | make sim BENCH=quadrant CORNER=ss_cold | one bench at one corner; an unknown name is refused |
 | make signoff | `signoff run signoff/geoquad.toml`, every row at every corner |
-| make records | the recorded runs of doc/records.rst (tuning curve, varactor, operating points, step size) |
+| make records | the recorded runs of doc/records.rst (tuning curve, varactor, operating points, step size, a too-weak reference); needs gnuplot (Debian's gnuplot-nox) for doc/plots/tuning.png |
 
 CI (.ci/run) builds the netlists, runs `make test`, and runs `signoff run` on
 every configuration in signoff/.
@@ -122,7 +164,25 @@ density is taken from a .noise analysis of the biased circuit. The fault
 weak_pair (tests/faults/weak_pair.patch) draws the cross-coupled pair at W 3
 in place of W 30, and must fail the startup row.
 
-CI_TIME
+The CI time was measured on this machine with .ci/run on a clean clone of
+commit ccfaa13, with an empty HOME: 22 minutes on 8 cores, 146 minutes of CPU.
+Every ngspice run takes one thread, so on 2 cores the same run needs about 75
+minutes. The simulation time of each bench in that run is listed below (from
+each run's deck and log times, with the 8 cores not oversubscribed). The fault
+entry weak_pair reran the startup row at every corner in another 84 seconds.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| finerange | 6 | 22.5 |
+| function | 3 | 7.1 |
+| function_tt | 1 | 7.6 |
+| linearity | 3 | 12.7 |
+| quadmc | 60 | 7.3 |
+| quadrant | 6 | 15.3 |
+| readback | 6 | 41.5 |
+| settling | 6 | 23.4 |
+| startup | 3 | 5.4 |
+| all | | 142.8 |
 
 ## 5. Files
 
@@ -134,4 +194,4 @@ CI_TIME
 | scripts/ | Tcl for the make targets and the bench figures (measure.tcl, post.tcl) |
 | signoff/ | geoquad.toml, the copy of the locked limits, pending |
 | tests/ | run.tcl and its tests; cases/ holds the known-answer decks, faults/ the planted faults |
-| doc/ | design_review.rst, notes.rst, records.rst, plots |
+| doc/ | datasheet.rst, design_review.rst, notes.rst, records.rst (written by make records), plots |
