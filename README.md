@@ -134,7 +134,7 @@ Other targets are listed below.
 CI (.ci/run) builds the netlists, runs `make test`, and runs `signoff run` on
 every configuration in signoff/.
 
-## 6. Verification
+## 5. Verification
 
 Every row of the specification has its bench, an ngspice deck under benches/
 that instantiates `geoquad` (or, for quadmc, the filter, selector and output
@@ -164,27 +164,29 @@ density is taken from a .noise analysis of the biased circuit. The fault
 weak_pair (tests/faults/weak_pair.patch) draws the cross-coupled pair at W 3
 in place of W 30, and must fail the startup row.
 
-The CI time was measured on this machine with .ci/run on a clean clone of
-commit ccfaa13, with an empty HOME: 22 minutes on 8 cores, 146 minutes of CPU.
-Every ngspice run takes one thread, so on 2 cores the same run needs about 75
-minutes. The simulation time of each bench in that run is listed below (from
-each run's deck and log times, with the 8 cores not oversubscribed). The fault
-entry weak_pair reran the startup row at every corner in another 84 seconds.
+The CI time was measured on this machine with .ci/run on clean clones with an
+empty HOME, twice: 22 minutes on 8 cores with 146 minutes of CPU (commit
+ccfaa13), and 26 minutes with 172 minutes of CPU (commit f19ee62, the same
+figures). Every ngspice run takes one thread, so on 2 cores the same run needs
+about 75 to 90 minutes, inside the 100 minutes allowed but with little to
+spare. The simulation time of each bench in the second run is listed below
+(from each run's deck and log times). The fault entry weak_pair reran the
+startup row at every corner in another 87 seconds.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| finerange | 6 | 22.5 |
-| function | 3 | 7.1 |
-| function_tt | 1 | 7.6 |
-| linearity | 3 | 12.7 |
-| quadmc | 60 | 7.3 |
-| quadrant | 6 | 15.3 |
-| readback | 6 | 41.5 |
-| settling | 6 | 23.4 |
-| startup | 3 | 5.4 |
-| all | | 142.8 |
+| finerange | 6 | 28.6 |
+| function | 3 | 9.9 |
+| function_tt | 1 | 8.8 |
+| linearity | 3 | 13.7 |
+| quadmc | 60 | 8.2 |
+| quadrant | 6 | 15.6 |
+| readback | 6 | 48.0 |
+| settling | 6 | 28.9 |
+| startup | 3 | 7.3 |
+| all | | 169.0 |
 
-## 5. Files
+## 6. Files
 
 | Folder | Content |
 |---|---|
