@@ -162,10 +162,10 @@ The findings are listed in the table below.
      - The readback bench reads at the centre and at fine phases of -45 and
        +45 degrees and reports the worst; the mode-change shift is measured
        in the same run. The budget now carries it: 1.5 for quadrature, 0.8
-       for offset, 0.5 for detector nonlinearity (0.33 to 0.48 measured on
-       the leaf), 0.5 for filter ripple, 1.7 for the spread of theta_det
-       over the corners (measured on the leaf) and 1.0 for the mode change,
-       6.0 in all.
+       for offset, 0.5 for detector nonlinearity (0.33 to 0.48 on a detector
+       test stand not kept in the project), 0.5 for filter ripple, 1.7 for
+       the spread of theta_det over the corners (the same stand) and 1.0 for
+       the mode change, 6.0 in all.
      - readback and mode_change rows.
    * - S5
      - With the load coil returned to VDD the selector outputs swing above

@@ -7,7 +7,10 @@ Geoquad design notes
 
 Each note below is a failure met while the first whole circuit was built, with
 its cause and the fix taken. Figures are from the schematic at tt unless a
-note says otherwise.
+note says otherwise. Notes 1 to 6 quote block test stands that drove one or
+a few leaves from ideal sources; those decks were working runs and are not
+kept in the project, so their figures stand until a bench of the project
+repeats them. Notes 7 to 13 quote the project's own benches.
 
 1. Varactor fingers counted twice
 ---------------------------------
