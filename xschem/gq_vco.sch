@@ -6,19 +6,90 @@ S {}
 E {}
 T {------------------------------------------------------------
 gq_vco.sch   Cross-coupled NMOS LC oscillator core
-------------------------------------------------------------} -400 -700 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -560 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -530 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 -500 0 0 {name=p3 lab=tank_p}
-C {iopin.sym} -400 -470 0 0 {name=p4 lab=tank_n}
-C {iopin.sym} -400 -440 0 0 {name=p5 lab=ct}
-C {ipin.sym} -400 -410 0 0 {name=p6 lab=vctrl}
-C {iopin.sym} -400 -380 0 0 {name=p7 lab=ib_vco}
+------------------------------------------------------------} -360 -800 0 0 0.3 0.3 {}
+T {current source} 60 -600 0 0 0.4 0.4 {}
+T {tank} -360 -240 0 0 0.4 0.4 {}
+T {varactors} 240 -60 0 0 0.4 0.4 {}
+T {cross-coupled pair} 200 500 0 0 0.4 0.4 {}
+T {W 2: one finger, 50 uA reference} -120 -440 0 0 0.2 0.2 {}
+T {W 180: 90 fingers, 4.4 mA into ct} 470 -440 0 0 0.2 0.2 {}
+T {ct feeds the centre tap of the tank coil,
+which lies outside this cell (gq_tank_coil).} 540 -320 0 0 0.2 0.2 {}
+T {W 30: 1.5 mA, tank DC near 0.8 V} -300 490 0 0 0.2 0.2 {}
+T {matches MP} 660 490 0 0 0.2 0.2 {}
+T {L 0.18 minimum: Q 16 at 2.44 GHz, 280 fingers} -60 85 0 0 0.2 0.2 {}
+T {matches CVP} 490 85 0 0 0.2 0.2 {}
+T {1.45 k differential: tank Q for the lock range} 180 205 0 0 0.2 0.2 {}
+T {0.78 pF fixed: puts the band centre mid-range} -360 320 0 0 0.2 0.2 {}
+T {matches CFP} 720 320 0 0 0.2 0.2 {}
 T {Each varactor overrides the kit format and passes m = VM alone.
-The kit line passes VM and m together, which counts the fingers twice.} -400 1200 0 0 0.2 0.2 {}
+The kit line passes VM and m together, which counts the fingers twice.} -360 660 0 0 0.2 0.2 {}
 T {The well side (c1) is on the tank so that the C-V step falls
-near the middle of the control range.} -400 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MREF
+near the middle of the control range.} -360 710 0 0 0.2 0.2 {}
+N 60 -500 180 -500 {lab=vdd}
+N 180 -500 420 -500 {lab=vdd}
+N 180 -500 180 -430 {lab=vdd}
+N 180 -400 180 -430 {lab=vdd}
+N 420 -500 420 -430 {lab=vdd}
+N 420 -400 420 -430 {lab=vdd}
+N 220 -400 260 -400 {lab=ib_vco}
+N 260 -400 380 -400 {lab=ib_vco}
+N 180 -370 180 -340 {lab=ib_vco}
+N 180 -340 260 -340 {lab=ib_vco}
+N 260 -340 260 -400 {lab=ib_vco}
+N 180 -340 180 -300 {lab=ib_vco}
+N 100 -300 180 -300 {lab=ib_vco}
+N 420 -370 420 -300 {lab=ct}
+N 420 -300 500 -300 {lab=ct}
+N -80 -150 0 -150 {lab=tank_p}
+N 0 -150 0 0 {lab=tank_p}
+N 0 0 0 120 {lab=tank_p}
+N 0 120 0 250 {lab=tank_p}
+N 0 250 0 380 {lab=tank_p}
+N 0 380 0 420 {lab=tank_p}
+N 600 -150 680 -150 {lab=tank_n}
+N 600 -150 600 0 {lab=tank_n}
+N 600 0 600 120 {lab=tank_n}
+N 600 120 600 250 {lab=tank_n}
+N 600 250 600 380 {lab=tank_n}
+N 600 380 600 420 {lab=tank_n}
+N 220 -100 300 -100 {lab=vctrl}
+N 300 -100 300 0 {lab=vctrl}
+N 180 0 300 0 {lab=vctrl}
+N 300 0 420 0 {lab=vctrl}
+N 0 0 120 0 {lab=tank_p}
+N 480 0 600 0 {lab=tank_n}
+N 130 40 130 70 {lab=vss}
+N 470 40 470 70 {lab=vss}
+N 0 120 270 120 {lab=tank_p}
+N 330 120 600 120 {lab=tank_n}
+N 300 140 300 190 {lab=vss}
+N -100 250 0 250 {lab=tank_p}
+N 600 250 700 250 {lab=tank_n}
+N 40 450 100 450 {lab=tank_n}
+N 100 450 500 380 {lab=tank_n}
+N 500 380 600 380 {lab=tank_n}
+N 560 450 500 450 {lab=tank_p}
+N 500 450 100 380 {lab=tank_p}
+N 100 380 0 380 {lab=tank_p}
+N -180 600 -100 600 {lab=vss}
+N -100 600 0 600 {lab=vss}
+N 0 600 600 600 {lab=vss}
+N 600 600 700 600 {lab=vss}
+N -100 310 -100 600 {lab=vss}
+N 700 310 700 600 {lab=vss}
+N 0 450 0 480 {lab=vss}
+N 0 480 0 600 {lab=vss}
+N 600 450 600 480 {lab=vss}
+N 600 480 600 600 {lab=vss}
+C {iopin.sym} 60 -500 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -180 600 0 1 {name=p2 lab=vss}
+C {iopin.sym} -80 -150 0 1 {name=p3 lab=tank_p}
+C {iopin.sym} 680 -150 0 0 {name=p4 lab=tank_n}
+C {iopin.sym} 500 -300 0 0 {name=p5 lab=ct}
+C {ipin.sym} 220 -100 0 0 {name=p6 lab=vctrl}
+C {iopin.sym} 100 -300 0 1 {name=p7 lab=ib_vco}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 1 {name=MREF
 W=2
 L=0.5
 nf=1
@@ -26,12 +97,7 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=ib_vco}
-C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=ib_vco}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {W 2: one finger, 50 uA reference} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MSRC
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MSRC
 W=180
 L=0.5
 nf=90
@@ -39,12 +105,7 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 320 30 0 0 {name=l5 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 280 0 0 1 {name=l6 sig_type=std_logic lab=ib_vco}
-C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {W 180: 90 fingers, 4.4 mA into ct} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MP
+C {sky130_fd_pr/nfet_01v8.sym} 20 450 0 1 {name=MP
 W=30
 L=0.15
 nf=6
@@ -52,12 +113,7 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l9 sig_type=std_logic lab=tank_p}
-C {lab_pin.sym} -20 300 0 1 {name=l10 sig_type=std_logic lab=tank_n}
-C {lab_pin.sym} 20 330 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 300 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {W 30: 1.5 mA, tank DC near 0.8 V} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MN
+C {sky130_fd_pr/nfet_01v8.sym} 580 450 0 0 {name=MN
 W=30
 L=0.15
 nf=6
@@ -65,37 +121,17 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 320 270 0 0 {name=l13 sig_type=std_logic lab=tank_n}
-C {lab_pin.sym} 280 300 0 1 {name=l14 sig_type=std_logic lab=tank_p}
-C {lab_pin.sym} 320 330 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 300 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {matches MP} 340 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 0 600 0 0 {name=CVP model=cap_var_lvt W=2 L=0.18 VM=280 spiceprefix=X
+C {sky130_fd_pr/cap_var_lvt.sym} 150 0 1 1 {name=CVP model=cap_var_lvt W=2 L=0.18 VM=280 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@VM"}
-C {lab_pin.sym} 0 570 0 0 {name=l17 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 0 630 0 0 {name=l18 sig_type=std_logic lab=tank_p}
-C {lab_pin.sym} -40 620 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {L 0.18 minimum: Q 16 at 2.44 GHz, 280 fingers} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 300 600 0 0 {name=CVN model=cap_var_lvt W=2 L=0.18 VM=280 spiceprefix=X
+C {sky130_fd_pr/cap_var_lvt.sym} 450 0 3 0 {name=CVN model=cap_var_lvt W=2 L=0.18 VM=280 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@VM"}
-C {lab_pin.sym} 300 570 0 0 {name=l20 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 300 630 0 0 {name=l21 sig_type=std_logic lab=tank_n}
-C {lab_pin.sym} 260 620 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {matches CVP} 340 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 600 600 0 0 {name=RDAMP
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 120 3 0 {name=RDAMP
 L=5
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 600 570 0 0 {name=l23 sig_type=std_logic lab=tank_p}
-C {lab_pin.sym} 600 630 0 0 {name=l24 sig_type=std_logic lab=tank_n}
-C {lab_pin.sym} 580 600 0 1 {name=l25 sig_type=std_logic lab=vss}
-T {1.45 k differential: tank Q for the lock range} 640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CFP model=cap_mim_m3_1 W=19.3 L=19.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 870 0 0 {name=l26 sig_type=std_logic lab=tank_p}
-C {lab_pin.sym} 0 930 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {0.78 pF fixed: puts the band centre mid-range} 40 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=CFN model=cap_mim_m3_1 W=19.3 L=19.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 870 0 0 {name=l28 sig_type=std_logic lab=tank_n}
-C {lab_pin.sym} 300 930 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {matches CFP} 340 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 280 0 0 {name=CFP model=cap_mim_m3_1 W=19.3 L=19.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 280 0 0 {name=CFN model=cap_mim_m3_1 W=19.3 L=19.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 130 70 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 470 70 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 190 0 0 {name=l3 sig_type=std_logic lab=vss}
