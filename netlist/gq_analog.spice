@@ -54,4 +54,15 @@ cw_lo_n     lo_n    vss  10f
 cw_ref_in   ref_in  vss  20f
 cw_vctrl    vctrl   vss  10f
 
+* ------------------------------------------------------------------------------
+* Varactor wells
+* ------------------------------------------------------------------------------
+
+* The kit's generator draws each varactor finger in its own n-well, so each
+* array of 280 fingers has 1230 um2 of well and 2475 um of well edge. The
+* wells sit on vctrl, and their junction to the substrate is about 1.5 pF a
+* side at 0 V. The kit's model card is included by the sign-off configuration.
+dwell_p     vss     vctrl  sky130_fd_pr__model__parasitic__diode_ps2nw  area=1230 pj=2475
+dwell_n     vss     vctrl  sky130_fd_pr__model__parasitic__diode_ps2nw  area=1230 pj=2475
+
 .ends gq_analog

@@ -53,6 +53,16 @@ test centre_known_curve {
     near [dict get $centre free_hz] 2.44e9 0.5e6
 }
 
+test centre_s_curve {
+    set centre [measure::centre [run_case centre_scurve]]
+    near [dict get $centre centred] 1 0
+    near [dict get $centre vcentre] 0.754 0.002
+    near [dict get $centre free_hz] 2.48e9 0.5e6
+    if {[dict get $centre passes] > 8} {
+        error "took [dict get $centre passes] runs, expected at most 8"
+    }
+}
+
 test centre_out_of_reach {
     set centre [measure::centre [run_case centre_known {2.44e9 2.9e9}]]
     near [dict get $centre centred] 0 0

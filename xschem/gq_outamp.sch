@@ -90,70 +90,64 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1100 0 0 {name=Ccouple_p model=cap_mim_m3_
 C {lab_pin.sym} 200 1070 0 0 {name=l17 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 200 1130 0 0 {name=l18 sig_type=std_logic lab=gate_p}
 T {16 x 16: 0.52 pF, loses 15 % to the gate} 260 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1300 0 0 {name=Rgate_p
-W=1
-L=30
-model=res_high_po
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 1300 0 0 {name=Rgate_p
+L=20.3
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 1270 0 0 {name=l19 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 200 1330 0 0 {name=l20 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 180 1300 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {L 30: 10 kohm, corner far below the band} 260 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=Rload_p
-W=3
-L=1.36
-model=res_high_po
+T {0p69 L 20.3: 10 kohm, corner far below the band} 260 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 200 1500 0 0 {name=Rload_p
+L=3.72
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 1470 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 1530 0 0 {name=l23 sig_type=std_logic lab=lo_p}
 C {lab_pin.sym} 180 1500 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {L 1.36: 270 ohm, 1.15 mA drops 0.31 V} 260 1450 0 0 0.2 0.2 {}
+T {5p73 L 3.72: 284 ohm, 1.15 mA drops 0.33 V} 260 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1700 0 0 {name=Ccouple_n model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1670 0 0 {name=l25 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 200 1730 0 0 {name=l26 sig_type=std_logic lab=gate_n}
 T {16 x 16: 0.52 pF, loses 15 % to the gate} 260 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 300 0 0 {name=Rgate_n
-W=1
-L=30
-model=res_high_po
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 300 0 0 {name=Rgate_n
+L=20.3
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 800 270 0 0 {name=l27 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 800 330 0 0 {name=l28 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 780 300 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {L 30: 10 kohm, corner far below the band} 860 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=Rload_n
-W=3
-L=1.36
-model=res_high_po
+T {0p69 L 20.3: 10 kohm, corner far below the band} 860 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 800 500 0 0 {name=Rload_n
+L=3.72
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 800 470 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 530 0 0 {name=l31 sig_type=std_logic lab=lo_n}
 C {lab_pin.sym} 780 500 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {L 1.36: 270 ohm, 1.15 mA drops 0.31 V} 860 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 700 0 0 {name=Rbias_top
-W=1
-L=21
-model=res_high_po
+T {5p73 L 3.72: 284 ohm, 1.15 mA drops 0.33 V} 860 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 700 0 0 {name=Rbias_top
+L=14.2
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 800 670 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 730 0 0 {name=l34 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 780 700 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {L 21: 7.2 kohm, gate bias 1.05 V} 860 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 900 0 0 {name=Rbias_bottom
-W=1
-L=30
-model=res_high_po
+T {0p69 L 14.2: 7.2 kohm, gate bias 1.05 V} 860 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 900 0 0 {name=Rbias_bottom
+L=20.3
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 800 870 0 0 {name=l36 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 800 930 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 900 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {L 30: 10 kohm, gate bias 1.05 V} 860 850 0 0 0.2 0.2 {}
+T {0p69 L 20.3: 10 kohm, gate bias 1.05 V} 860 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1100 0 0 {name=Cbias model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 1070 0 0 {name=l39 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 800 1130 0 0 {name=l40 sig_type=std_logic lab=vss}

@@ -11,10 +11,10 @@ T {first stage} 300 -100 0 0 0.4 0.4 {}
 T {second stage} 800 -100 0 0 0.4 0.4 {}
 T {Each row takes its capacitor from the row above,
 and the top row from the bottom row of the other sign.} 40 1080 0 0 0.2 0.2 {}
-T {L 11.15, all four: 4 kohm, pole 1.96 GHz} 460 235 0 0 0.2 0.2 {}
-T {3.04 x 3.04, all four: pole 1.96 GHz with 4 kohm} 560 100 0 0 0.2 0.2 {}
-T {L 6.53, all four: 2.5 kohm, pole 2.98 GHz} 960 235 0 0 0.2 0.2 {}
-T {3.12 x 3.12, all four: pole 2.98 GHz with 2.5 kohm} 1060 100 0 0 0.2 0.2 {}
+T {res_high_po_2p85 L 6.5, all four: 885 ohm} 460 235 0 0 0.2 0.2 {}
+T {6.5 x 6.5, all four: 88 fF, pole 2.0 GHz with 885 ohm} 560 100 0 0 0.2 0.2 {}
+T {res_high_po_2p85 L 5, all four: 713 ohm} 960 235 0 0 0.2 0.2 {}
+T {6 x 6, all four: 76 fF, pole 2.9 GHz with 713 ohm and the gate load} 1060 100 0 0 0.2 0.2 {}
 N 140 200 260 200 {lab=in_p}
 N 260 200 320 200 {lab=in_p}
 N 320 200 370 200 {lab=in_p}
@@ -88,62 +88,54 @@ C {opin.sym} 1080 200 0 0 {name=p4 lab=i_p}
 C {opin.sym} 1080 440 0 0 {name=p5 lab=q_p}
 C {opin.sym} 1080 680 0 0 {name=p6 lab=i_n}
 C {opin.sym} 1080 920 0 0 {name=p7 lab=q_n}
-C {sky130_fd_pr/res_high_po.sym} 400 200 3 0 {name=Rfirst_i_p
-W=1
-L=11.15
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 400 200 3 0 {name=Rfirst_i_p
+L=6.5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 400 440 3 0 {name=Rfirst_q_p
-W=1
-L=11.15
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 400 440 3 0 {name=Rfirst_q_p
+L=6.5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 400 680 3 0 {name=Rfirst_i_n
-W=1
-L=11.15
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 400 680 3 0 {name=Rfirst_i_n
+L=6.5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 400 920 3 0 {name=Rfirst_q_n
-W=1
-L=11.15
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 400 920 3 0 {name=Rfirst_q_n
+L=6.5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 80 0 0 {name=Cfirst_i_p model=cap_mim_m3_1 W=3.04 L=3.04 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 320 0 0 {name=Cfirst_q_p model=cap_mim_m3_1 W=3.04 L=3.04 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 560 0 0 {name=Cfirst_i_n model=cap_mim_m3_1 W=3.04 L=3.04 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 800 0 0 {name=Cfirst_q_n model=cap_mim_m3_1 W=3.04 L=3.04 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 900 200 3 0 {name=Rsecond_i_p
-W=1
-L=6.53
-model=res_high_po
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 80 0 0 {name=Cfirst_i_p model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 320 0 0 {name=Cfirst_q_p model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 560 0 0 {name=Cfirst_i_n model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 800 0 0 {name=Cfirst_q_n model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_2p85.sym} 900 200 3 0 {name=Rsecond_i_p
+L=5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 900 440 3 0 {name=Rsecond_q_p
-W=1
-L=6.53
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 900 440 3 0 {name=Rsecond_q_p
+L=5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 900 680 3 0 {name=Rsecond_i_n
-W=1
-L=6.53
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 900 680 3 0 {name=Rsecond_i_n
+L=5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 900 920 3 0 {name=Rsecond_q_n
-W=1
-L=6.53
-model=res_high_po
+C {sky130_fd_pr/res_high_po_2p85.sym} 900 920 3 0 {name=Rsecond_q_n
+L=5
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 80 0 0 {name=Csecond_i_p model=cap_mim_m3_1 W=3.12 L=3.12 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 320 0 0 {name=Csecond_q_p model=cap_mim_m3_1 W=3.12 L=3.12 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 560 0 0 {name=Csecond_i_n model=cap_mim_m3_1 W=3.12 L=3.12 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 800 0 0 {name=Csecond_q_n model=cap_mim_m3_1 W=3.12 L=3.12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 80 0 0 {name=Csecond_i_p model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 320 0 0 {name=Csecond_q_p model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 560 0 0 {name=Csecond_i_n model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 800 0 0 {name=Csecond_q_n model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 50 0 0 {name=l1 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 800 50 0 0 {name=l2 sig_type=std_logic lab=first_q_n}
 C {lab_wire.sym} 620 200 0 0 {name=l3 sig_type=std_logic lab=first_i_p}

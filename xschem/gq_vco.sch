@@ -19,13 +19,13 @@ T {W 30: 1.5 mA, tank DC near 0.8 V} -300 490 0 0 0.2 0.2 {}
 T {matches MP} 660 490 0 0 0.2 0.2 {}
 T {L 0.18 minimum: Q 16 at 2.44 GHz, 280 fingers} -60 85 0 0 0.2 0.2 {}
 T {matches CVP} 490 85 0 0 0.2 0.2 {}
-T {1.45 k differential: tank Q for the lock range} 180 205 0 0 0.2 0.2 {}
-T {0.78 pF fixed: puts the band centre mid-range} -360 320 0 0 0.2 0.2 {}
+T {0.62 pF fixed: puts the band centre mid-range} -360 320 0 0 0.2 0.2 {}
 T {matches CFP} 720 320 0 0 0.2 0.2 {}
 T {Each varactor overrides the kit format and passes m = VM alone.
 The kit line passes VM and m together, which counts the fingers twice.} -360 660 0 0 0.2 0.2 {}
-T {The well side (c1) is on the tank so that the C-V step falls
-near the middle of the control range.} -360 710 0 0 0.2 0.2 {}
+T {The gate (c0) is on the tank and the n-well (c1) on vctrl. Each finger
+has its own n-well, and their junction to the substrate (about 1.1 pF a side,
+simulated in gq_analog) would pull the tank below the band.} -360 710 0 0 0.2 0.2 {}
 N 60 -500 180 -500 {lab=vdd}
 N 180 -500 420 -500 {lab=vdd}
 N 180 -500 180 -430 {lab=vdd}
@@ -59,11 +59,8 @@ N 180 0 300 0 {lab=vctrl}
 N 300 0 420 0 {lab=vctrl}
 N 0 0 120 0 {lab=tank_p}
 N 480 0 600 0 {lab=tank_n}
-N 130 40 130 70 {lab=vss}
-N 470 40 470 70 {lab=vss}
-N 0 120 270 120 {lab=tank_p}
-N 330 120 600 120 {lab=tank_n}
-N 300 140 300 190 {lab=vss}
+N 170 40 170 70 {lab=vss}
+N 430 40 430 70 {lab=vss}
 N -100 250 0 250 {lab=tank_p}
 N 600 250 700 250 {lab=tank_n}
 N 40 450 100 450 {lab=tank_n}
@@ -121,17 +118,11 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/cap_var_lvt.sym} 150 0 1 1 {name=CVP model=cap_var_lvt W=2 L=0.18 VM=280 spiceprefix=X
+C {sky130_fd_pr/cap_var_lvt.sym} 150 0 3 0 {name=CVP model=cap_var_lvt W=2 L=0.18 VM=280 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@VM"}
-C {sky130_fd_pr/cap_var_lvt.sym} 450 0 3 0 {name=CVN model=cap_var_lvt W=2 L=0.18 VM=280 spiceprefix=X
+C {sky130_fd_pr/cap_var_lvt.sym} 450 0 1 1 {name=CVN model=cap_var_lvt W=2 L=0.18 VM=280 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@VM"}
-C {sky130_fd_pr/res_high_po_1p41.sym} 300 120 3 0 {name=RDAMP
-L=5
-model=res_high_po_1p41
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 280 0 0 {name=CFP model=cap_mim_m3_1 W=19.3 L=19.3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 280 0 0 {name=CFN model=cap_mim_m3_1 W=19.3 L=19.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 130 70 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 470 70 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 300 190 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 280 0 0 {name=CFP model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 280 0 0 {name=CFN model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 170 70 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 430 70 0 1 {name=l2 sig_type=std_logic lab=vss}
