@@ -8,7 +8,7 @@ CONFIG  := signoff/geoquad.toml
 BENCH   ?= function_tt
 CORNER  ?= tt
 
-.PHONY: all netlists main test sim signoff records clean
+.PHONY: all netlists layout layout_plot main test sim signoff records clean
 
 all: netlists
 
@@ -20,6 +20,19 @@ netlists: $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $(BUILD)/xschem $*
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: $(BUILD)/layout/gq_ppf.gds
+
+$(BUILD)/layout/%.gds: layout/%.tcl scripts/layout.tcl
+	tclsh scripts/layout.tcl $(BUILD)/layout $*
+
+# picture of the drawn filter for the documents, outside CI; needs KLayout
+layout_plot: $(BUILD)/layout/gq_ppf.gds
+	klayout -zz -r scripts/layout_plot.py -rd gds=$< -rd png=doc/plots/gq_ppf_layout.png
 
 # ------------------------------------------------------------------------------
 # Simulation
