@@ -180,6 +180,11 @@ proc measure::step_error {phases} {
     return $worst
 }
 
+# Departure of Q from 90 degrees ahead of I, as a magnitude
+proc measure::quadrature_error {phase_i phase_q} {
+    return [expr {abs([wrap [expr {$phase_q - $phase_i}]] - 90.0)}]
+}
+
 # Largest over smallest, in dB
 proc measure::spread_db {values} {
     if {[llength $values] == 0} {

@@ -124,6 +124,22 @@ proc post::quadmc {records} {
     }
 }
 
+# Filter alone: I and Q phasors and the input's over one window
+proc post::ppf_quadrature {records} {
+    set table [measure::phasors $records]
+    set phases [dict create]
+    set peaks [dict create]
+    foreach tag {input i q} {
+        lassign [measure::phasor $table $tag] start stop cosine sine
+        dict set phases $tag [measure::phase $cosine $sine]
+        dict set peaks $tag [measure::amplitude $start $stop $cosine $sine]
+    }
+    puts [format "phases: input %.3f, I %.3f, Q %.3f deg" \
+              [dict get $phases input] [dict get $phases i] [dict get $phases q]]
+    figure quad_error_deg [measure::quadrature_error [dict get $phases i] [dict get $phases q]]
+    figure gain_db [expr {20.0 * log10([dict get $peaks i] / [dict get $peaks input])}]
+}
+
 proc post::settling {records} {
     set names {code_error_deg control_error_deg}
     if {![centred $records $names]} {
@@ -270,7 +286,7 @@ proc post::finerange {records} {
 # Main
 # ------------------------------------------------------------------------------
 
-set benches {function_tt function quadrant quadmc settling readback linearity finerange}
+set benches {function_tt function quadrant quadmc settling readback linearity finerange ppf_quadrature}
 if {[llength $argv] < 1 || [lindex $argv 0] ni $benches} {
     puts stderr "usage: tclsh scripts/post.tcl BENCH \[LOG\], BENCH one of: $benches"
     exit 2
