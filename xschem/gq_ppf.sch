@@ -11,10 +11,10 @@ T {first stage} 300 -100 0 0 0.4 0.4 {}
 T {second stage} 800 -100 0 0 0.4 0.4 {}
 T {Each row takes its capacitor from the row above,
 and the top row from the bottom row of the other sign.} 40 1080 0 0 0.2 0.2 {}
-T {res_high_po_2p85 L 6.5, all four: 885 ohm} 460 235 0 0 0.2 0.2 {}
-T {6.5 x 6.5, all four: 88 fF, pole 2.0 GHz with 885 ohm} 560 100 0 0 0.2 0.2 {}
+T {res_high_po_2p85 L 6.5, all four: 884 ohm} 460 235 0 0 0.2 0.2 {}
+T {6.5 x 6.5, all four: 88 fF, pole 2.04 GHz with 884 ohm} 560 100 0 0 0.2 0.2 {}
 T {res_high_po_2p85 L 5, all four: 713 ohm} 960 235 0 0 0.2 0.2 {}
-T {6 x 6, all four: 76 fF, pole 2.9 GHz with 713 ohm and the gate load} 1060 100 0 0 0.2 0.2 {}
+T {6 x 6, all four: 76 fF, pole 2.95 GHz with 713 ohm, lower under the gate load} 1060 100 0 0 0.2 0.2 {}
 N 140 200 260 200 {lab=in_p}
 N 260 200 320 200 {lab=in_p}
 N 320 200 370 200 {lab=in_p}
