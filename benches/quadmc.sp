@@ -35,11 +35,7 @@ xselector vdd 0 i_p q_p i_n q_n quad0 quad1 ib_sel ct_sel out_p out_n  gq_select
 xload     out_p out_n ct_sel                                       gq_load_coil
 xoutamp   vdd 0 out_p out_n ib_out lo_p lo_n                       gq_outamp
 
-* wire loads as in gq_analog, mixer port and the detector's LO port
-cw_i_p    i_p        0       6f
-cw_q_p    q_p        0       6f
-cw_i_n    i_n        0       6f
-cw_q_n    q_n        0       6f
+* wire loads of the undrawn nets as in gq_analog, mixer port and the detector's LO port
 cw_out_p  out_p      0       10f
 cw_out_n  out_n      0       10f
 clo_p     lo_p       0       130f

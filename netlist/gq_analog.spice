@@ -39,14 +39,11 @@ xdetector vdd vss ref_in lo_p lo_n ib_det ib_dum pd_p pd_n     gq_detector
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 
-* Tank and coil feeds run about 150 um, the filter to selector wires about
-* 60 um, the other signal wires about 100 um, at some 0.1 fF/um to substrate.
+* Tank and coil feeds run about 150 um and the other signal wires about
+* 100 um, at some 0.1 fF/um to substrate. The filter's outputs are drawn to
+* the selector's edge inside gq_ppf, so their loads come from its extraction.
 cw_tank_p   tank_p  vss  15f
 cw_tank_n   tank_n  vss  15f
-cw_i_p      i_p     vss  6f
-cw_q_p      q_p     vss  6f
-cw_i_n      i_n     vss  6f
-cw_q_n      q_n     vss  6f
 cw_out_p    out_p   vss  10f
 cw_out_n    out_n   vss  10f
 cw_lo_p     lo_p    vss  10f
