@@ -2,7 +2,8 @@
 # compare.tcl   Netgen comparison of leaf schematics against a revision
 # ------------------------------------------------------------------------------
 #
-# usage: tclsh scripts/compare.tcl REVISION CELL ...
+# usage: tclsh scripts/compare.tcl REVISION [--against REVISION] CELL ...
+# Without --against the second netlist is the working schematic's.
 
 namespace eval compare {}
 
@@ -62,8 +63,14 @@ if {[file normalize [info script]] ne [file normalize $::argv0]} {
     return
 }
 
-if {[llength $argv] < 2} {
-    puts stderr "usage: tclsh scripts/compare.tcl REVISION CELL ..."
+set usage "usage: tclsh scripts/compare.tcl REVISION \[--against REVISION\] CELL ..."
+set against ""
+if {[lindex $argv 1] eq "--against"} {
+    set against [lindex $argv 2]
+    set argv [lreplace $argv 1 2]
+}
+if {[llength $argv] < 2 || [string match -* [lindex $argv 1]]} {
+    puts stderr $usage
     exit 2
 }
 set revision [lindex $argv 0]
@@ -85,9 +92,16 @@ if {![file readable $setup]} {
     puts stderr "compare: no netgen setup $setup"
     exit 2
 }
-if {[catch {exec git -C $root rev-parse --short --verify --quiet $revision^{commit}} commit]} {
-    puts stderr "compare: '$revision' is no revision"
-    exit 2
+proc commit_of {root revision} {
+    if {[catch {exec git -C $root rev-parse --short --verify --quiet $revision^{commit}} commit]} {
+        puts stderr "compare: '$revision' is no revision"
+        exit 2
+    }
+    return $commit
+}
+set commit [commit_of $root $revision]
+if {$against ne ""} {
+    set against_commit [commit_of $root $against]
 }
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
@@ -101,25 +115,40 @@ file mkdir [file join $env(HOME) .xschem]
 # finds the old symbol and not the one in xschem/.
 set base [file join $root build compare]
 set old [file join $base $commit]
-set new [file join $base work]
+set new [file join $base [expr {$against eq "" ? "work" : "$against_commit"}]]
 file delete -force $old $new
 file mkdir $old $new
 file copy [file join $root xschem xschemrc] [file join $old xschemrc]
+if {$against ne ""} {
+    file copy [file join $root xschem xschemrc] [file join $new xschemrc]
+}
+
+# The schematic and symbol of a cell at a revision, into a folder
+proc checkout {root commit revision folder cell} {
+    foreach extension {sch sym} {
+        if {[catch {exec git -C $root show $commit:xschem/$cell.$extension > [file join $folder $cell.$extension]} message]} {
+            error "no xschem/$cell.$extension at $revision: $message"
+        }
+    }
+}
 
 set failed 0
 foreach cell $cells {
     if {[catch {
-        foreach extension {sch sym} {
-            if {[catch {exec git -C $root show $commit:xschem/$cell.$extension > [file join $old $cell.$extension]} message]} {
-                error "no xschem/$cell.$extension at $revision: $message"
+        checkout $root $commit $revision $old $cell
+        if {$against eq ""} {
+            set rcfile [file join $root xschem xschemrc]
+            set schematic [file join $root xschem $cell.sch]
+            if {![file exists $schematic]} {
+                error "no schematic $schematic"
             }
-        }
-        set schematic [file join $root xschem $cell.sch]
-        if {![file exists $schematic]} {
-            error "no schematic $schematic"
+        } else {
+            checkout $root $against_commit $against $new $cell
+            set rcfile [file join $new xschemrc]
+            set schematic [file join $new $cell.sch]
         }
         set before [compare::netlist [file join $old xschemrc] [file join $old $cell.sch] $old $cell]
-        set after [compare::netlist [file join $root xschem xschemrc] $schematic $new $cell]
+        set after [compare::netlist $rcfile $schematic $new $cell]
 
         set log [file join $base $cell.lvs]
         set console [file join $base $cell.out]

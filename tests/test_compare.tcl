@@ -77,6 +77,10 @@ test compare_refuses_bad_input {
     near $status 2 0
     lassign [run_compare $env(PATH) no_such_revision gq_vco] status output
     near $status 2 0
+    lassign [run_compare $env(PATH) HEAD --against no_such_revision gq_vco] status output
+    near $status 2 0
+    lassign [run_compare $env(PATH) HEAD --against HEAD] status output
+    near $status 2 0
     lassign [run_compare $env(PATH) HEAD gq_no_such_cell] status output
     near $status 1 0
     if {![string match "*gq_no_such_cell*failed*" $output]} {
