@@ -10,16 +10,16 @@ gq_selector.sch   Quadrant selector with steering cascodes
 T {centre tap} -640 0 0 0 0.4 0.4 {}
 T {steering cascodes} 200 0 0 0 0.4 0.4 {}
 T {load tuning} 3480 0 0 0 0.4 0.4 {}
-T {input pairs} 60 430 0 0 0.4 0.4 {}
+T {input pairs} 60 390 0 0 0.4 0.4 {}
 T {tail mirror} 1300 650 0 0 0.4 0.4 {}
 T {code decoder} 100 820 0 0 0.4 0.4 {}
 T {Both pairs stay biased in every code. The code steers each drain
 current straight, crossed or to vdd through one of its three cascodes.} 440 0 0 0 0.2 0.2 {}
-T {L 3.1: 355 ohm, drop above the peak output swing} -640 150 0 0 0.2 0.2 {}
+T {W 5.73, L 4.98: 355 ohm, drop above the peak output swing} -640 150 0 0 0.2 0.2 {}
 T {20 x 20: 0.8 pF centre tap decoupling} -200 410 0 0 0.2 0.2 {}
 T {W 10, all twelve: 0.5 mA, holds the pair drain near 0.8 V} 560 395 0 0 0.2 0.2 {}
-T {W 40: 0.5 mA per side, leaves 0.17 V on the tail} 520 495 0 0 0.2 0.2 {}
-T {W 40: 0.5 mA per side, leaves 0.17 V on the tail} 2280 495 0 0 0.2 0.2 {}
+T {W 20: 0.5 mA per side, switched hard by the filter} 520 495 0 0 0.2 0.2 {}
+T {W 20: 0.5 mA per side, switched hard by the filter} 2280 495 0 0 0.2 0.2 {}
 T {W 184: 23 x diode, 1.0 mA at 0.17 V} 600 650 0 0 0.2 0.2 {}
 T {W 8: 50 uA reference diode} 1840 665 0 0 0.2 0.2 {}
 T {W 184: 23 x diode, 1.0 mA at 0.17 V} 2700 665 0 0 0.2 0.2 {}
@@ -32,12 +32,24 @@ T {i_straight = NOR(code1, code0)} 1550 1265 0 0 0.2 0.2 {}
 T {i_cross = NOR(code1_bar, code0)} 2070 1265 0 0 0.2 0.2 {}
 T {q_straight = NOR(code1, code0_bar)} 2590 1265 0 0 0.2 0.2 {}
 T {q_cross = NOR(code1_bar, code0_bar)} 3110 1265 0 0 0.2 0.2 {}
+T {gate bias} 3980 330 0 0 0.4 0.4 {}
+T {L 29 over L 76: 0.72 VDD, 34 uA} 4220 440 0 0 0.2 0.2 {}
+T {10 x 10: 0.2 pF, holds bias_sel} 4300 600 0 0 0.2 0.2 {}
+T {11 x 11, all four: 0.25 pF, 10 % lost to the gate} 100 570 0 0 0.2 0.2 {}
+T {L 40, all four: 20 kohm from bias_sel} 100 595 0 0 0.2 0.2 {}
+T {The pairs are switched hard, and with little headroom on the tail
+they turn the tank's common-mode second harmonic (about 30 mV,
+passed alike to all four filter outputs) into phase errors of
+opposite sign on I and Q: 5 deg at ss_cold with the gates at the
+tank's 0.9 V. Held at 0.72 VDD, tail and input device both stay
+saturated and the error is under 1 deg.} 3980 780 0 0 0.2 0.2 {}
 N -760 80 -700 80 {lab=vdd}
 N -700 80 -300 80 {lab=vdd}
 N -300 80 780 80 {lab=vdd}
 N 780 80 1620 80 {lab=vdd}
 N 1620 80 2540 80 {lab=vdd}
 N 2540 80 3380 80 {lab=vdd}
+N 3380 80 4060 80 {lab=vdd}
 N -700 80 -700 900 {lab=vdd}
 N 500 140 1060 140 {lab=out_p}
 N 1060 140 2260 140 {lab=out_p}
@@ -115,10 +127,6 @@ N 2820 360 3100 360 {lab=drain_q_n}
 N 3100 360 3240 360 {lab=drain_q_n}
 N 3240 360 3380 360 {lab=drain_q_n}
 N 3100 430 3100 360 {lab=drain_q_n}
-N 380 460 460 460 {lab=i_p}
-N 1380 460 1460 460 {lab=i_n}
-N 2140 460 2220 460 {lab=q_p}
-N 3140 460 3220 460 {lab=q_n}
 N 500 460 920 460 {lab=vss}
 N 920 460 1340 460 {lab=vss}
 N 2260 460 2680 460 {lab=vss}
@@ -156,6 +164,8 @@ N -300 720 920 720 {lab=vss}
 N 920 720 1820 720 {lab=vss}
 N 1820 720 2680 720 {lab=vss}
 N 2680 720 3900 720 {lab=vss}
+N 3900 720 4060 720 {lab=vss}
+N 4060 720 4200 720 {lab=vss}
 N 3900 720 3900 1440 {lab=vss}
 N -300 80 -300 170 {lab=vdd}
 N -300 230 -300 260 {lab=ct_sel}
@@ -304,12 +314,41 @@ N 3060 1340 3040 1340 {lab=code1_bar}
 N 3360 1340 3360 1370 {lab=vss}
 N 3360 1370 3360 1440 {lab=vss}
 N 3320 1340 3300 1340 {lab=code0_bar}
+N 460 460 380 460 {lab=gate_i_p}
+N 380 460 320 460 {lab=gate_i_p}
+N 260 460 220 460 {lab=i_p}
+N 380 520 380 540 {lab=bias_sel}
+N 360 490 340 490 {lab=vss}
+N 1380 460 1460 460 {lab=gate_i_n}
+N 1460 460 1520 460 {lab=gate_i_n}
+N 1580 460 1620 460 {lab=i_n}
+N 1460 520 1460 540 {lab=bias_sel}
+N 1480 490 1500 490 {lab=vss}
+N 2220 460 2140 460 {lab=gate_q_p}
+N 2140 460 2080 460 {lab=gate_q_p}
+N 2020 460 1980 460 {lab=q_p}
+N 2140 520 2140 540 {lab=bias_sel}
+N 2120 490 2100 490 {lab=vss}
+N 3140 460 3220 460 {lab=gate_q_n}
+N 3220 460 3280 460 {lab=gate_q_n}
+N 3340 460 3380 460 {lab=q_n}
+N 3220 520 3220 540 {lab=bias_sel}
+N 3240 490 3260 490 {lab=vss}
+N 4060 80 4060 420 {lab=vdd}
+N 4060 480 4060 520 {lab=bias_sel}
+N 4060 520 4060 550 {lab=bias_sel}
+N 4060 520 4200 520 {lab=bias_sel}
+N 4200 520 4200 550 {lab=bias_sel}
+N 4060 610 4060 720 {lab=vss}
+N 4200 610 4200 720 {lab=vss}
+N 4040 450 4020 450 {lab=vss}
+N 4040 580 4020 580 {lab=vss}
 C {iopin.sym} -760 80 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -660 720 0 1 {name=p2 lab=vss}
-C {ipin.sym} 380 460 0 0 {name=p3 lab=i_p}
-C {ipin.sym} 2140 460 0 0 {name=p4 lab=q_p}
-C {ipin.sym} 1460 460 0 1 {name=p5 lab=i_n}
-C {ipin.sym} 3220 460 0 1 {name=p6 lab=q_n}
+C {ipin.sym} 220 460 0 0 {name=p3 lab=i_p}
+C {ipin.sym} 1980 460 0 0 {name=p4 lab=q_p}
+C {ipin.sym} 1620 460 0 1 {name=p5 lab=i_n}
+C {ipin.sym} 3380 460 0 1 {name=p6 lab=q_n}
 C {ipin.sym} 100 1170 0 0 {name=p7 lab=code0}
 C {ipin.sym} 1060 1170 0 0 {name=p8 lab=code1}
 C {ipin.sym} 1600 570 0 0 {name=p9 lab=ib_sel}
@@ -357,7 +396,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 460 0 0 {name=Mi_p
 L=0.15
-W=40
+W=20
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -370,7 +409,7 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 460 0 1 {name=Mi_n
 L=0.15
-W=40
+W=20
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -383,7 +422,7 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 460 0 0 {name=Mq_p
 L=0.15
-W=40
+W=20
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -396,7 +435,7 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3120 460 0 1 {name=Mq_n
 L=0.15
-W=40
+W=20
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -875,10 +914,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} -300 200 0 0 {name=Rcentre
-W=4
-L=3.1
-model=res_high_po
+C {sky130_fd_pr/res_high_po_5p73.sym} -300 200 0 0 {name=Rcentre
+L=4.98
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 400 0 0 {name=Ccentre model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
@@ -948,3 +986,53 @@ C {lab_pin.sym} 3040 1120 0 0 {name=l61 sig_type=std_logic lab=code0_bar}
 C {lab_pin.sym} 3420 1250 0 1 {name=l62 sig_type=std_logic lab=q_cross}
 C {lab_pin.sym} 3040 1340 0 0 {name=l63 sig_type=std_logic lab=code1_bar}
 C {lab_pin.sym} 3300 1340 0 0 {name=l64 sig_type=std_logic lab=code0_bar}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 290 460 3 0 {name=Ccouple_i_p model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 380 490 2 1 {name=Rgate_i_p
+L=40
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 460 1 0 {name=Ccouple_i_n model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1460 490 2 0 {name=Rgate_i_n
+L=40
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2050 460 3 0 {name=Ccouple_q_p model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2140 490 2 1 {name=Rgate_q_p
+L=40
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3310 460 1 0 {name=Ccouple_q_n model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3220 490 2 0 {name=Rgate_q_n
+L=40
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 4060 450 0 0 {name=Rbias_top
+L=29
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 4060 580 0 0 {name=Rbias_bottom
+L=76
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 580 0 0 {name=Cbias model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 380 540 3 0 {name=l65 sig_type=std_logic lab=bias_sel}
+C {lab_pin.sym} 340 490 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 540 3 0 {name=l67 sig_type=std_logic lab=bias_sel}
+C {lab_pin.sym} 1500 490 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2140 540 3 0 {name=l69 sig_type=std_logic lab=bias_sel}
+C {lab_pin.sym} 2100 490 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 540 3 0 {name=l71 sig_type=std_logic lab=bias_sel}
+C {lab_pin.sym} 3260 490 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4020 450 0 0 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4020 580 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 4130 520 0 0 {name=l75 sig_type=std_logic lab=bias_sel}
+C {lab_wire.sym} 420 460 0 0 {name=l76 sig_type=std_logic lab=gate_i_p}
+C {lab_wire.sym} 1420 460 0 0 {name=l77 sig_type=std_logic lab=gate_i_n}
+C {lab_wire.sym} 2180 460 0 0 {name=l78 sig_type=std_logic lab=gate_q_p}
+C {lab_wire.sym} 3180 460 0 0 {name=l79 sig_type=std_logic lab=gate_q_n}
