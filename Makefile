@@ -22,6 +22,22 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $(BUILD)/xschem $*
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+.PHONY: layout layout_plots
+layout: $(BUILD)/layout/gq_selector.gds
+
+$(BUILD)/layout/gq_selector.gds: layout/gq_selector.tcl scripts/layout.tcl
+	tclsh scripts/layout.tcl gq_selector
+
+# views in doc/plots, outside CI; needs KLayout's Python module
+layout_plots: doc/plots/gq_selector_layout.png
+
+doc/plots/gq_selector_layout.png: $(BUILD)/layout/gq_selector.gds scripts/layout_plot.py
+	python3 scripts/layout_plot.py $< $@
+
+# ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
 
