@@ -124,6 +124,32 @@ proc post::quadmc {records} {
     }
 }
 
+# Steps of the selector alone; a code whose output is missing has no phase
+proc post::selector_step {records} {
+    set names {step01_deg step12_deg step23_deg step30_deg step_error_deg}
+    set table [measure::phasors $records]
+    set phases {}
+    set dead 0
+    for {set code 0} {$code < 4} {incr code} {
+        if {[measure::window_peak $table k$code] < 0.1} {
+            puts "code $code: no output"
+            incr dead
+            continue
+        }
+        lappend phases [measure::window_phase $table k$code]
+    }
+    if {$dead} {
+        foreach name $names {
+            figure $name nan
+        }
+        return
+    }
+    foreach name [lrange $names 0 3] step [measure::steps $phases] {
+        figure $name $step
+    }
+    figure step_error_deg [measure::step_error $phases]
+}
+
 proc post::settling {records} {
     set names {code_error_deg control_error_deg}
     if {![centred $records $names]} {
@@ -270,7 +296,7 @@ proc post::finerange {records} {
 # Main
 # ------------------------------------------------------------------------------
 
-set benches {function_tt function quadrant quadmc settling readback linearity finerange}
+set benches {function_tt function quadrant quadmc selector_step settling readback linearity finerange}
 if {[llength $argv] < 1 || [lindex $argv 0] ni $benches} {
     puts stderr "usage: tclsh scripts/post.tcl BENCH \[LOG\], BENCH one of: $benches"
     exit 2

@@ -189,6 +189,31 @@ test post_readback_known {
     near [dict get $figures mode_shift_deg] 0.8 1e-3
 }
 
+test post_selector_step_known {
+    set figures [run_post selector_step [raw_windows {k0 10 k1 101 k2 -170 k3 -77}]]
+    near [dict get $figures step01_deg] 91 1e-3
+    near [dict get $figures step12_deg] 89 1e-3
+    near [dict get $figures step23_deg] 93 1e-3
+    near [dict get $figures step30_deg] 87 1e-3
+    near [dict get $figures step_error_deg] 3 1e-3
+}
+
+test post_selector_step_dead_output {
+    set lines [raw_windows {k0 10 k1 101 k2 -170}]
+    lappend lines "raw phasor k3_lo 0 1e-08 [integrals 0.01 -167 1e-8]"
+    lappend lines "raw phasor k3_ref 0 1e-08 [integrals 0.2 -90 1e-8]"
+    set figures [run_post selector_step $lines]
+    foreach name {step01_deg step30_deg step_error_deg} {
+        if {[dict get $figures $name] ne "nan"} { error "$name printed with a dead output" }
+    }
+}
+
+test post_selector_step_missing_window_fails {
+    if {![catch {run_post selector_step [raw_windows {k0 10 k1 101 k2 -170}]}]} {
+        error "a log without the code 3 window passed"
+    }
+}
+
 test post_missing_input_fails {
     if {![catch {run_post quadrant [list $centred_line "raw swing 0 1.0"]}]} {
         error "a quadrant log without its windows passed"
