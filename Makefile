@@ -8,7 +8,7 @@ CONFIG  := signoff/geoquad.toml
 BENCH   ?= function_tt
 CORNER  ?= tt
 
-.PHONY: all netlists layout layout_plot main test sim signoff records clean
+.PHONY: all netlists layout layout_plots main test sim signoff records clean
 
 all: netlists
 
@@ -25,14 +25,18 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc scripts/netlist.tcl
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: $(BUILD)/layout/gq_ppf.gds
+LAYOUTS := gq_ppf gq_selector
+
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
 $(BUILD)/layout/%.gds: layout/%.tcl scripts/layout.tcl
-	tclsh scripts/layout.tcl $(BUILD)/layout $*
+	tclsh scripts/layout.tcl $*
 
-# picture of the drawn filter for the documents, outside CI; needs KLayout
-layout_plot: $(BUILD)/layout/gq_ppf.gds
-	klayout -zz -r scripts/layout_plot.py -rd gds=$< -rd png=doc/plots/gq_ppf_layout.png
+# views in doc/plots, outside CI; needs KLayout's Python module
+layout_plots: $(LAYOUTS:%=doc/plots/%_layout.png)
+
+doc/plots/%_layout.png: $(BUILD)/layout/%.gds scripts/layout_plot.py
+	python3 scripts/layout_plot.py $< $@
 
 # ------------------------------------------------------------------------------
 # Simulation

@@ -342,3 +342,4 @@ puts "gq_ppf: hub $hub, channel $channel, core [expr {2 * $edge}] um square"
 
 file mkdir $out_dir
 gds write [file join $out_dir gq_ppf.gds]
+quit -noprompt

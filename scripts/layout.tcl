@@ -1,35 +1,44 @@
 # ------------------------------------------------------------------------------
-# layout.tcl   Drawn cells from their Magic scripts into GDS
+# layout.tcl   Drawn cells from their Magic scripts
 # ------------------------------------------------------------------------------
 #
-# usage: tclsh scripts/layout.tcl OUTDIR CELL ...
+# usage: tclsh scripts/layout.tcl CELL ...
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-if {[llength $argv] < 2} {
-    puts stderr "usage: tclsh scripts/layout.tcl OUTDIR CELL ..."
+if {[llength $argv] < 1} {
+    puts stderr "usage: tclsh scripts/layout.tcl CELL ..."
     exit 2
 }
-if {![info exists env(PDK_ROOT)]} {
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     puts stderr "layout: PDK_ROOT is not set"
     exit 2
 }
-set outdir [file normalize [lindex $argv 0]]
-file mkdir $outdir
-set env(GQ_LAYOUT_DIR) $outdir
 set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set folder [file join $root build layout]
+file mkdir $folder
 
-# Magic runs in OUTDIR, where it may leave files of its own
-cd $outdir
 set failed 0
-foreach cell [lrange $argv 1 end] {
+foreach cell $argv {
     set script [file join $root layout $cell.tcl]
-    set gds [file join $outdir $cell.gds]
-    set log [file join $outdir $cell.log]
+    set gds [file join $folder $cell.gds]
+    set log [file join $folder $cell.log]
+    if {![file exists $script]} {
+        puts stderr "layout: no script $script"
+        incr failed
+        continue
+    }
+
+    # a GDS left from an earlier run must not pass for this one
     file delete -force $gds
-    catch {exec magic -dnull -noconsole -rcfile $rcfile $script << "quit -noprompt\n" > $log 2>@1}
-    if {![file exists $gds]} {
-        puts stderr "layout: no $gds from $script, see $log"
+    cd $root
+    if {[catch {exec magic -dnull -noconsole -rcfile $rcfile $script << "quit -noprompt\n" >& $log}]} {
+        puts stderr "layout: magic failed on $cell, see $log"
+        incr failed
+        continue
+    }
+    if {![file exists $gds] || [file size $gds] == 0} {
+        puts stderr "layout: magic wrote no $gds, see $log"
         incr failed
         continue
     }

@@ -1,36 +1,42 @@
 # ------------------------------------------------------------------------------
-# layout_plot.py   PNG of a drawn cell, for KLayout in batch
+# layout_plot.py   PNG view of a drawn cell from its GDS
 # ------------------------------------------------------------------------------
 #
-# usage: klayout -zz -r scripts/layout_plot.py -rd gds=GDS -rd png=PNG
+# usage: python3 scripts/layout_plot.py GDS PNG
 
-import pya
+import os
+import sys
 
-# GDS layer and datatype, colour and fill pattern, lowest first
-LAYERS = [
-    ((66, 20), 0x9a9a9a, 5),    # poly
-    ((67, 20), 0x3cb4b4, 1),    # li1
-    ((68, 20), 0x3264dc, 9),    # met1
-    ((69, 20), 0xc832c8, 0),    # met2
-    ((70, 20), 0x28a028, 5),    # met3
-    ((89, 44), 0xa01e1e, 1),    # capm
-    ((71, 20), 0xe68c14, 0),    # met4
-]
+import klayout.lay as lay
 
-view = pya.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.load_layout(gds, True)
-layout = view.active_cellview().layout()
-view.clear_layers()
-for (layer, datatype), colour, fill in LAYERS:
-    properties = pya.LayerPropertiesNode()
-    properties.source = "%d/%d@1" % (layer, datatype)
-    properties.fill_color = colour
-    properties.frame_color = colour
-    properties.dither_pattern = fill
-    view.insert_layer(view.end_layers(), properties)
-view.max_hier()
-view.zoom_fit()
-view.save_image(png, 640, 640)
+WIDTH = 900
+HEIGHT = 720
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.stderr.write("usage: python3 scripts/layout_plot.py GDS PNG\n")
+        return 2
+    gds, png = sys.argv[1:]
+    if not os.path.isfile(gds):
+        sys.stderr.write(f"layout_plot: no {gds}; run make layout first\n")
+        return 1
+
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                              "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+    if os.path.isfile(properties):
+        view.load_layer_props(properties)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, WIDTH, HEIGHT)
+    if not os.path.isfile(png) or os.path.getsize(png) == 0:
+        sys.stderr.write(f"layout_plot: no image written to {png}\n")
+        return 1
+    print(f"layout_plot: {png}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -21,18 +21,23 @@ file mkdir $out [file join doc plots]
 # Runs
 # ------------------------------------------------------------------------------
 
-# One signoff sim of a bench into its own folder; returns the folder
+# One signoff sim of benches into their own folder; returns the folder
 proc simulate {name bench corners args} {
-    global config out reuse
+    global config
+    return [simulate_with $config $name $bench $corners {*}$args]
+}
+
+proc simulate_with {configuration name benches corners args} {
+    global out reuse
     set folder [file join $out $name]
-    if {$reuse && [file isdirectory [file join $folder spec $bench]]} {
+    if {$reuse && [file isdirectory [file join $folder spec [lindex $benches 0]]]} {
         return $folder
     }
     puts "records: $name"
-    if {[catch {exec signoff sim $config $bench --corner [join $corners ,] --out $folder {*}$args >& $folder.log}]} {
+    if {[catch {exec signoff sim $configuration {*}$benches --corner [join $corners ,] --out $folder {*}$args >& $folder.log}]} {
         # a row's miss also exits 1; only a run that printed no figures is an error
         if {![file exists [file join $folder spec]]} {
-            error "records: signoff sim $bench failed, see $folder.log"
+            error "records: signoff sim $benches failed, see $folder.log"
         }
     }
     return $folder
@@ -53,6 +58,54 @@ set op       [simulate vco_op vco_op $corners --schematic]
 set coarse   [simulate linearity_2p5 linearity {tt} --at stretch=1]
 set fine     [simulate linearity_1p25 linearity {tt} --at tmax=1.25e-12 --at stretch=1]
 set weak     [simulate weak_reference quadrant {tt} --at fref=2.44e9 --at ref_open=0.005]
+set crossing_corners {ss_cold ss_hot ff_low_hot ss_rc_low ff_rc_high}
+set crossings [simulate_with benches/crossings.toml crossings {startup quadrant function} $crossing_corners]
+set biases    [simulate_with benches/crossings.toml iref {startup quadrant function} {tt} --at iref_scale=0.8,1.2]
+set mismatch  [simulate quadmc_corners quadmc {ss_cold ff_hot} --samples 30]
+
+# netlist comparisons of the redrawn leaves, run now from the two revisions
+set redrawn {gq_ppf gq_selector gq_vco}
+puts "records: netlist comparisons"
+if {[catch {exec tclsh scripts/compare.tcl d37d0be --against b01303d {*}$redrawn 2>@1} comparisons]} {
+    error "records: compare.tcl failed:\n$comparisons"
+}
+
+# Row figures of a run folder as {row where value} lists, from its values.csv
+proc row_values {folder} {
+    set path [file join $folder spec values.csv]
+    if {![file readable $path]} {
+        error "records: no $path"
+    }
+    set handle [open $path]
+    set lines [lrange [split [string trim [read $handle]] "\n"] 1 end]
+    close $handle
+    set found {}
+    foreach line $lines {
+        if {![regexp {^(\w+),"([^"]*)",([^,]+),} $line -> row where value]} {
+            error "records: unread line '$line' in $path"
+        }
+        lappend found [list $row $where $value]
+    }
+    return $found
+}
+
+# Worst value of a row over the runs whose place matches a pattern
+proc worst {values row pattern direction} {
+    set picked {}
+    foreach entry $values {
+        lassign $entry name where value
+        if {$name eq $row && [string match $pattern $where]} {
+            lappend picked $value
+        }
+    }
+    if {[llength $picked] == 0} {
+        return "-"
+    }
+    if {"nan" in $picked} {
+        return "nan"
+    }
+    return [format %.3g [tcl::mathfunc::$direction {*}$picked]]
+}
 
 # ------------------------------------------------------------------------------
 # Tables
@@ -85,7 +138,9 @@ line "Geoquad recorded runs"
 line "====================="
 line ""
 line "This file is written by scripts/records.tcl (make records) from the runs it"
-line "starts, all on the schematic. It is not edited by hand."
+line "starts, through signoff/geoquad.toml, so the drawn filter and selector are"
+line "simulated from their extracted layouts and every other block from its"
+line "schematic. It is not edited by hand."
 line ""
 
 # tuning curve
@@ -94,8 +149,10 @@ line "---------------"
 line ""
 line "The free-running frequency of the assembled circuit (injection pair biased,"
 line "reference at zero behind 50 ohm, filter and selector attached) was measured"
-line "by bench tuning at each corner. The specification's band needs 2.32 to 2.56"
-line "GHz inside vctrl 0.1 V to VDD - 0.1 V."
+line "by bench tuning at each corner. The varactor gates sit on the tank and their"
+line "n-wells on vctrl, with the kit's n-well junction of the drawn arrays on"
+line "vctrl. The specification's band needs 2.32 to 2.56 GHz inside vctrl 0.1 V"
+line "to VDD - 0.1 V."
 line ""
 set rows {}
 set curves [dict create]
@@ -141,7 +198,8 @@ line "2. Varactor"
 line "-----------"
 line ""
 line "Bench varactor drives one tank varactor as drawn in gq_vco (280 fingers of"
-line "W 2 um, L 0.18 um, well on the tank at 0.82 V) with an AC source at 2.44 GHz."
+line "W 2 um, L 0.18 um, gate on the tank at 0.82 V, n-well on vctrl) with an AC"
+line "source at 2.44 GHz."
 line "Its capacitance and Q against vctrl are given in the table below."
 line ""
 set rows {}
@@ -221,6 +279,76 @@ foreach run [glob [file join $weak spec quadrant tt* post.log]] {
     }
     close $handle
 }
+line ""
+
+# netlist comparisons
+line "6. Netlist comparisons"
+line "----------------------"
+line ""
+line "The leaves gq_ppf, gq_selector and gq_vco were redrawn as wired schematics"
+line "at commit b01303d, before any device was resized. scripts/compare.tcl"
+line "netlists each schematic as it was at commit d37d0be and as redrawn, and"
+line "compares the two with Netgen and the kit's setup. It printed:"
+line ""
+line "::"
+line ""
+foreach textline [split [string trim $comparisons] "\n"] {
+    line "   " $textline
+}
+line ""
+
+# crossings
+line "7. Corner crossings"
+line "-------------------"
+line ""
+line "The shortest bench of each block was run once at the crossings of the"
+line "specification's ranges, through benches/crossings.toml: startup for the"
+line "oscillator, quadrant at 2.40 and 2.48 GHz for the filter, selector and"
+line "output amplifier, and function (test mode at 2.44 GHz) for the injection,"
+line "detector bias and whole circuit. The crossings are ss_cold (ss, 1.62 V,"
+line "-40 C, R and C high, a CI corner), ss_hot (ss, 1.62 V, 85 C, R and C high),"
+line "ff_low_hot (ff, 1.62 V, 85 C, R and C low), ss_rc_low (ss, 1.62 V, -40 C, R"
+line "and C low), ff_rc_high (ff, 1.98 V, 85 C, R and C high), and tt with iref at"
+line "0.8 and 1.2 times 50 uA. Each figure is the worst of the run's band edges."
+line ""
+set rows {}
+set crossing_values [row_values $crossings]
+set bias_values [row_values $biases]
+foreach {label values pattern} [list \
+        ss_cold $crossing_values "ss_cold*" ss_hot $crossing_values "ss_hot*" \
+        ff_low_hot $crossing_values "ff_low_hot*" ss_rc_low $crossing_values "ss_rc_low*" \
+        ff_rc_high $crossing_values "ff_rc_high*" \
+        "tt, iref 0.8" $bias_values "*iref_scale=0.8*" "tt, iref 1.2" $bias_values "*iref_scale=1.2*"] {
+    lappend rows [list $label [worst $values startup $pattern max] [worst $values quadrant_step $pattern max] \
+                      [worst $values swing $pattern min] [worst $values swing_flatness $pattern max] \
+                      [worst $values selector_stress $pattern max] [worst $values function_corners $pattern min]]
+}
+line "The figures at each crossing are given in the table below."
+line ""
+table {Crossing {Start-up (ns)} {Quadrant step (deg)} {Swing (Vppd)} {Flatness (dB)} {Selector peak (V)} {Locked codes}} $rows
+line "The limits are those of the rows startup (200 ns), quadrant_step (4 deg),"
+line "swing (0.5 Vppd), swing_flatness (1 dB), selector_stress (1.98 V) and"
+line "function_corners (4 codes)."
+line ""
+
+# mismatch at the extreme corners
+line "8. Quadrant mismatch at the extreme corners"
+line "-------------------------------------------"
+line ""
+line "Bench quadmc was run with 30 mismatch samples at ss_cold and ff_hot, as CI"
+line "runs it at tt. The sigma of each step is given in the table below."
+line ""
+set rows {}
+set mismatch_values [row_values $mismatch]
+foreach corner {ss_cold ff_hot} {
+    set row [list $corner]
+    foreach step {01 12 23 30} {
+        lappend row [worst $mismatch_values quadrant_sigma_$step "$corner*" max]
+    }
+    lappend rows $row
+}
+table {Corner {0 to 1 (deg)} {1 to 2 (deg)} {2 to 3 (deg)} {3 to 0 (deg)}} $rows
+line "The limit of each row is a sigma of 1.5 degrees."
 line ""
 
 set handle [open [file join doc records.rst] w]
