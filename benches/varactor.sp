@@ -1,14 +1,14 @@
 * varactor.sp   Tank varactor capacitance and Q against vctrl
 
 * ------------------------------------------------------------------------------
-* Varactor as drawn in gq_vco, well on the tank
+* Varactor as drawn in gq_vco, gate on the tank and n-well on vctrl
 * ------------------------------------------------------------------------------
 
 .param fref=2.44e9 tank_dc=0.82
 vsup      vdd     0       {vdd}
 vtank     tank    0       dc {tank_dc} ac 1
 vctl      vctrl   0       dc 0
-xvar      vctrl   tank    0  sky130_fd_pr__cap_var_lvt W=2 L=0.18 m=280
+xvar      tank    vctrl   0  sky130_fd_pr__cap_var_lvt W=2 L=0.18 m=280
 
 * ------------------------------------------------------------------------------
 * Control

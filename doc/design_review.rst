@@ -12,9 +12,14 @@ The plan was reviewed twice by reading it against the specification, before
 any circuit existed. Each finding below gives the failing case that was worked
 through the plan, its severity, the fix taken into the design, and the bench,
 test or recorded run that covers it. Findings R1 to R14 come from the first
-review and S1 to S5 from the second. Where a cover is a signoff row it is run
-in CI on the schematic at the corners tt, ss_cold and ff_hot unless the row
-says otherwise.
+review and S1 to S5 from the second. D1 to D7 come from the review of the
+first whole circuit, and T1 to T6 from the review of the plan as changed by
+D3 and D7 (varactor wells on vctrl, filter at a quarter of its impedance,
+selector gates AC-coupled), which one reader made from the specification and
+the changed plan alone, with hand calculations and small decks of its own.
+Where a cover is a signoff row it is run in CI at the corners tt, ss_cold and
+ff_hot unless the row says otherwise, with the drawn filter and selector
+extracted.
 
 2. Findings
 -----------
@@ -176,3 +181,121 @@ The findings are listed in the table below.
        swing.
      - selector_stress row (project row, highest selector output at most
        1.98 V).
+   * - D1
+     - The filter's resistors (W 1 um), the selector's centre-tap resistor
+       (W 4 um) and the output amplifier's resistors (W 1 and 3 um) are
+       generic res_high_po at widths the kit does not draw.
+     - serious
+     - Every poly resistor is a fixed-width device: res_high_po_2p85 in the
+       filter, for matching, res_high_po_5p73 for the centre tap and the
+       amplifier's loads, res_high_po_0p69 for the bias resistors.
+     - Every row, rerun; LVS of the drawn filter and selector
+       (signoff/gq_ppf.toml, signoff/gq_selector.toml).
+   * - D2
+     - gq_ppf, gq_selector and gq_vco are grids of devices with a label on
+       every pin and no wire.
+     - serious
+     - Redrawn as wired schematics, before any resizing.
+     - Netlist comparison with Netgen of each redrawn leaf against the one it
+       replaces (doc/records.rst, section 6).
+   * - D3
+     - Only 0.15 fF of varactor well junction is simulated. With the kit's
+       n-well junction of the drawn arrays (each finger in its own well, 1230
+       um2 and 2475 um a side) on the tank, the band at tt falls to 1.74 to
+       1.95 GHz.
+     - serious
+     - Varactor gates on the tank and wells on vctrl, the junction simulated
+       on vctrl in gq_analog, the fixed MIM reduced to 0.62 pF a side (notes
+       16 and 17).
+     - Tuning record at every corner (doc/records.rst, section 1); startup,
+       fine_range and settling_control rows.
+   * - D4
+     - The detector's offset with mismatch is 1.4 % of its peak against the
+       1 % of the readback budget, from a stand not kept.
+     - serious
+     - A project bench and row for the offset with mismatch, and the
+       detector brought within it with its dummy matched again.
+     - detector_offset row (project row, sigma of 30 samples at most 1 %);
+       mode_change and readback rows.
+   * - D5
+     - quadrant_step reads 3.38 degrees at ss_cold against 4, systematic,
+       before any layout asymmetry is added.
+     - serious
+     - The filter resized under its real load (note 14) and the selector
+       gates biased so that the tank's common-mode second harmonic no longer
+       turns into an I and Q error (note 15); at most 3.0 degrees on the
+       schematic at every corner is the aim.
+     - quadrant_step row; ppf_quadrature and selector_step rows of the drawn
+       blocks.
+   * - D6
+     - mode_change reads 0.99 degree at ff_hot against 1, and the LO swing
+       at ff_hot 0.63 Vppd against 0.5.
+     - minor
+     - The selector now switches fully, so the LO swing no longer follows the
+       corner; the detector and its dummy were resized together (D4). The aim
+       is 0.8 degree and 0.6 Vppd at every corner and crossing.
+     - mode_change and swing rows; corner crossings (doc/records.rst,
+       section 7).
+   * - D7
+     - The filter loses about 14 dB between the tank and the selector's
+       gates, so the selector and amplifier work linearly and the swing and
+       quadrature follow the corner.
+     - serious
+     - Filter impedance lowered about four times, the tank damping resistor
+       removed since the filter now damps the tank, selector input pairs
+       halved (note 14); the changed plan was reviewed (T1 to T6).
+     - ppf_quadrature row; quadrant, swing and swing_flatness rows.
+   * - T1
+     - With the load coil's centre tap at VDD, the selector outputs peak above
+       1.98 V at ff_hot and an off cascode sees more than 1.98 V gate to
+       drain.
+     - serious
+     - Already in the design (S5): the centre tap is fed through 355 ohm
+       (res_high_po_5p73), which drops about 0.35 V. The changed plan had
+       left this out.
+     - selector_stress row.
+   * - T2
+     - A gate bias of 0.72 VDD leaves the ss_cold tail at 0.29 V, and at ff,
+       1.62 V and 85 C the input device enters triode at the signal peak by
+       about 0.1 V (with nfet_01v8 cascodes).
+     - minor
+     - Kept: the whole circuit reads at most 1.1 degrees of step at ss_cold
+       with this bias. The crossing at ff, 1.62 V and 85 C is run; lvt
+       cascodes or a replica bias are the fix if it misses.
+     - quadrant_step row; corner crossings (doc/records.rst, section 7).
+   * - T3
+     - From the 0.8 Vppd tank floor the selector gates get about 0.21 V peak
+       differential, so at ss_cold the selector is not fully switched, and the
+       plan's level and offset entries do not agree with one another.
+     - minor
+     - Levels restated from simulation: 0.54 V peak differential at the
+       gates at ss_cold and 2.40 GHz (tank 0.94 V peak), and 0.42 V at ff_hot.
+       The mismatch sigma is taken from the quadmc runs, not from the offset
+       estimate.
+     - quadmc rows at tt; quadmc at ss_cold and ff_hot (doc/records.rst,
+       section 8).
+   * - T4
+     - The filter puts about 0.16 pF a side on the tank, not 0.1 pF, which
+       lowers the top of the band at ss.
+     - minor
+     - The fixed MIM was set from the tuning runs of the assembled circuit,
+       not from the estimate.
+     - Tuning record at every corner.
+   * - T5
+     - The filter's 810 ohm damps the tank more than the 1.45 kohm resistor
+       and old filter did, so the effective Q is 3.9 to 4.2 and the lock range
+       about 115 MHz, over the 100 MHz of the budget.
+     - minor
+     - Accepted: a wider lock range widens the fine range. The fine-range
+       staircase and span search were widened to reach the lock edge (note
+       19).
+     - fine_range and linearity rows; startup row.
+   * - T6
+     - The vctrl node carries about 4.1 pF (wells and varactors), 4.1 ns
+       behind the 1 kohm DAC, not 3 ns, and the varactor model has no well
+       junction.
+     - minor
+     - The junction is simulated in gq_analog (note 17); the settling row
+       sees the vctrl time constant.
+     - settling_control row.
+

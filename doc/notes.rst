@@ -5,8 +5,8 @@
 Geoquad design notes
 ====================
 
-Each note below is a failure met while the first whole circuit was built, with
-its cause and the fix taken. Figures are from the schematic at tt unless a
+Each note below is a failure met while the circuit was built, with its cause
+and the fix taken. Figures are from the schematic at tt unless a
 note says otherwise. Notes 1 to 6 quote block test stands that drove one or
 a few leaves from ideal sources; those decks were working runs and are not
 kept in the project, so their figures stand until a bench of the project
@@ -130,3 +130,79 @@ with 25 ns after each control step before the first normal-mode window and
 degrees at tt and 2.40 GHz, against 0.67 with the longer schedule, because the
 oscillator had not finished settling from the control step when the
 normal-mode phase was taken. The 220 ns setting was kept.
+
+14. Filter loss under the selector's gates
+------------------------------------------
+
+The first filter (4 kohm and 20 fF, then 2.5 kohm and 20 fF) drove about 60 fF
+of selector gate at each output and lost 13.7 dB between the tank and the
+gates (small-signal, schematic, tt), so the selector and the output amplifier
+worked as linear amplifiers and the LO swing followed the corner. A sweep of
+the filter's sizes under the selector's load at tt, ss_cold and ff_hot chose
+884 ohm (res_high_po_2p85, L 6.5) and 88 fF, then 713 ohm (L 5) and 76 fF: 5.3
+dB of loss and at most 1.3 degrees of quadrature error over the band and the
+corners. The filter then presents about 800 ohm differential to the tank,
+which takes the place of the 1.45 kohm damping resistor, now removed, and the
+selector's input pairs went from W 40 to W 20 to halve their load.
+
+15. Tank common-mode second harmonic through the switched selector
+-----------------------------------------------------------------
+
+With the low-impedance filter the whole circuit read 5.5 degrees of quadrant
+step at ss_cold and 2.40 GHz, although the filter's I and Q outputs were 89.8
+degrees apart and the filter and selector alone, driven by pure sines, read
+0.3 degree. The selector's I path lagged its Q path by 5.4 degrees. The tank
+carries 30 mV of common-mode second harmonic (the lumped coil's halves are not
+coupled, so its common-mode inductance is 1.25 nH), which the filter passes to
+all four gates alike. With the gates at the tank's 0.9 V the tail had about
+0.3 V at ss_cold, so the ripple moved the tail current at twice the carrier,
+and its product with the switching gave a fundamental term of opposite sign
+for I and Q. A decoupling capacitor on the coil's centre tap made it worse,
+because it tuned the common-mode path near the second harmonic. The selector
+gates are now AC-coupled through 0.25 pF and biased at 0.72 VDD, which keeps
+the tail and the input device in saturation, and the same run reads 1.1
+degrees.
+
+16. Varactor wells on the tank
+------------------------------
+
+The kit's generator draws each varactor finger in its own n-well, so each
+array of 280 fingers has 1230 um2 of well and 2475 um of well edge. With the
+kit's n-well junction model on each tank node, that is about 1.1 pF a side,
+and the tuning curve at tt fell to 1.74 to 1.95 GHz. The varactor gates now sit
+on the tank and the wells on vctrl, where the junction loads only the control
+input (about 3 ns behind the 1 kohm DAC). The C-V step then falls between
+vctrl 0.3 and 0.9 V, the frequency rises with vctrl, and the fixed MIM went
+from 0.76 to 0.62 pF a side to put the band back in the middle.
+
+17. Junction element rewritten by the sign-off command
+------------------------------------------------------
+
+A diode line with the kit's model sky130_fd_pr__model__parasitic__diode_ps2nw
+inside the gq_vco leaf was simulated as a subcircuit call, which failed,
+because signoff turns every instance of a listed cell whose model starts with
+the kit's prefix into a subcircuit call, and this model card is a plain diode.
+The junction is written in gq_analog, the hand-written level above, whose
+lines reach ngspice as written.
+
+18. Centring on an S-shaped tuning curve
+----------------------------------------
+
+With the wells on vctrl the tuning curve is flat below 0.4 V and above 1.2 V
+and steep between (1.24 GHz/V at ff_hot). The secant search then overshot
+from the flat ends, and at ff_hot and 2.48 GHz it had not come within 0.5 MHz
+after its 10 runs. The search now keeps the last control voltages below and
+above fref, replaces a step that leaves that bracket by the bracket's
+midpoint, and may take 16 runs. The case converged in 6 runs on the curve of
+tests/cases/centre_scurve.sp.
+
+19. Fine-range staircase too short
+----------------------------------
+
+With the filter damping the tank the lock range grew from about 90 MHz to
+about 125 MHz, and the fine-range staircase, which stepped at most 85 MHz from
+the centre, stayed locked to its last step (43 degrees at tt and 2.40 GHz),
+so it read the staircase and not the lock edge. The staircase now steps 32
+to 136 MHz, and the span search of the linearity and readback benches steps
+25 MHz instead of 15 MHz.
+

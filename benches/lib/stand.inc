@@ -12,9 +12,10 @@
 .param tmax=2.5p
 .csparam tstep={tmax}
 
-* supply and bias
+* supply and bias; iref_scale moves the 50 uA bias for the corner crossings
+.param iref_scale=1
 vsup      vdd        0       {vdd}
-iiref     vdd        iref    50u
+iiref     vdd        iref    {50u*iref_scale}
 
 * reference, -10 dBm from 50 ohm: 0.2 V peak open circuit
 .param ref_open=0.2
