@@ -20,8 +20,8 @@ set bias_cap     {cap_mim_m3_1     w 10 l 10}
 set centre_cap   {cap_mim_m3_1     w 20 l 20}
 set tune_cap     {cap_mim_m3_1     w 13.8 l 13.8}
 set gate_res     {res_high_po_0p69 l 40 guard 0}
-set top_res      {res_high_po_0p69 l 29 guard 0}
-set bottom_res   {res_high_po_0p69 l 38 guard 0}
+set top_res      {res_high_po_0p69 l 31.05 guard 0}
+set bottom_res   {res_high_po_0p69 l 36.975 guard 0}
 set centre_res   {res_high_po_5p73 l 4.98 guard 0}
 
 # finger pitch of the kit's transistor cells, by length and finger count,

@@ -33,7 +33,7 @@ T {i_cross = NOR(code1_bar, code0)} 2070 1265 0 0 0.2 0.2 {}
 T {q_straight = NOR(code1, code0_bar)} 2590 1265 0 0 0.2 0.2 {}
 T {q_cross = NOR(code1_bar, code0_bar)} 3110 1265 0 0 0.2 0.2 {}
 T {gate bias} 3980 330 0 0 0.4 0.4 {}
-T {L 29 over L 76: 0.72 VDD, 34 uA} 4220 440 0 0 0.2 0.2 {}
+T {L 31.05 over L 73.95: 0.70 VDD, 34 uA} 4220 440 0 0 0.2 0.2 {}
 T {10 x 10: 0.2 pF, holds bias_sel} 4300 600 0 0 0.2 0.2 {}
 T {11 x 11, all four: 0.25 pF, 10 % lost to the gate} 100 570 0 0 0.2 0.2 {}
 T {L 40, all four: 20 kohm from bias_sel} 100 595 0 0 0.2 0.2 {}
@@ -41,8 +41,8 @@ T {The pairs are switched hard, and with little headroom on the tail
 they turn the tank's common-mode second harmonic (about 30 mV,
 passed alike to all four filter outputs) into phase errors of
 opposite sign on I and Q: 5 deg at ss_cold with the gates at the
-tank's 0.9 V. Held at 0.72 VDD, tail and input device both stay
-saturated and the error is under 1 deg.} 3980 780 0 0 0.2 0.2 {}
+tank's 0.9 V. Held at 0.70 VDD, tail and input device both stay
+saturated and the error is under 0.6 deg.} 3980 780 0 0 0.2 0.2 {}
 N -760 80 -700 80 {lab=vdd}
 N -700 80 -300 80 {lab=vdd}
 N -300 80 780 80 {lab=vdd}
@@ -1011,12 +1011,12 @@ model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p69.sym} 4060 450 0 0 {name=Rbias_top
-L=29
+L=31.05
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p69.sym} 4060 580 0 0 {name=Rbias_bottom
-L=76
+L=73.95
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
