@@ -56,7 +56,7 @@ while searching gt 0
       if passes eq 1
         let v_prev = v_next
         let f_prev = free_hz
-        let v_next = 0.7*vsup
+        let v_next = 0.45*vsup
       else
         let v_prev = v_next
         let f_prev = free_hz
