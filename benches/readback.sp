@@ -28,7 +28,7 @@ let ref_peak  = @vref[sin][1]
 let fref      = @vref[sin][2]
 let periods   = 5
 let span_deg  = 45
-let theta_det = -165
+let theta_det = -162
 setplot
 echo "raw theta_det $&theta_det"
 

@@ -67,8 +67,10 @@ The findings are listed in the table below.
      - serious
      - Detector offset at most 1 % of its peak; the reading pair is chosen
        by its reading angle (S2); theta_det is a datasheet constant.
-     - readback row; tests readback_recovers_phase,
-       readback_offset_and_step_either_side, post_readback_known.
+     - readback row; detector_offset row (project row, sigma of 30
+       samples at tt at most 1 % of the peak); tests readback_recovers_phase,
+       readback_offset_and_step_either_side, post_readback_known,
+       detector_offset_and_peak_known, post_detector_offset_known.
    * - R6
      - The detector's switching gates add 13 to 33 fF per side when biased,
        moving the LO by 2.4 to 6.1 degrees between modes.

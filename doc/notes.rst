@@ -10,7 +10,7 @@ its cause and the fix taken. Figures are from the schematic at tt unless a
 note says otherwise. Notes 1 to 6 quote block test stands that drove one or
 a few leaves from ideal sources; those decks were working runs and are not
 kept in the project, so their figures stand until a bench of the project
-repeats them. Notes 7 to 13 quote the project's own benches.
+repeats them. Notes 7 onwards quote the project's own benches.
 
 1. Varactor fingers counted twice
 ---------------------------------
@@ -130,3 +130,68 @@ with 25 ns after each control step before the first normal-mode window and
 degrees at tt and 2.40 GHz, against 0.67 with the longer schedule, because the
 oscillator had not finished settling from the control step when the
 normal-mode phase was taken. The 220 ns setting was kept.
+
+14. Detector bias slow to switch off
+-----------------------------------
+
+In normal mode ib_det had no path to ground but the detector's own diode, so
+when tmode fell the tail gate and the lower-pair gates (2.8 pF in all) decayed
+in weak inversion and the detector stayed partly on for more than 150 ns, with
+the dummy already on. The readback bench takes its normal-mode windows 35 to
+65 ns after the previous setting's test mode, so at ff_hot its second and third
+settings read a mode change of 0.42 to 0.99 degree, against -0.06 to -0.15 in
+the first setting, where the detector had never been on. gq_bias now pulls
+ib_det low in normal mode and ib_dum low in test mode (MOFFDET and MOFFDUM).
+
+15. Detector too slow to switch on
+----------------------------------
+
+With ib_det pulled to ground, every enable started from zero. The 50 uA into
+ib_det needed some 60 ns to charge the 2.8 pF, and ib_det then settled through
+Rshift and the diode (8 kohm) with a 22 ns time constant, so the four readings
+drifted with the tail current. The readback bench read offsets of -0.5 to
+-1.4 % of the peak at ff_hot, and readback 3.44 degrees at 2.48 GHz. The
+detector reference is now 200 uA (MDET W 32 in gq_bias, Mdiode W 32 and
+Rshift L 6 in gq_detector), with the same 0.32 V above the diode. The same
+bench then read offsets within 0.14 % of the peak at ff_hot.
+
+16. Detector bench driven harder than the whole circuit
+-------------------------------------------------------
+
+The first detector_offset bench drove the output amplifier from 1 Vppd, which
+gave lo_p - lo_n a fundamental of 0.600 V peak against 0.556 V in bench
+function (whole circuit, tt, 2.44 GHz), and the offset sigma read 0.83 %
+instead of 1.12 %. The selector stand-in now drives 0.8 Vppd, which gives the
+whole circuit's LO at tt.
+
+17. Detector offset with mismatch
+---------------------------------
+
+Bench detector_offset confirmed note 6: 1.12 % of the 0.42 V peak at tt over
+30 samples. The kit gives W 16 L 0.15 a threshold sigma of 3.1 mV, since its
+mismatch grows as 1/L at short lengths, and the loads 0.17 % each, which alone
+makes 0.44 % of the peak. The quad is now W 20 L 0.25 (1.85 mV) and each load
+two res_high_po_5p73 of L 65.3 in parallel (0.08 %), and the bench reads
+0.71 % over the same 30 samples. In a copy of the bench with one quad gate
+moved by 1 mV, the offset moved by 0.95 mV, which with the loads gives 0.82 %
+as the expected sigma. A larger quad loads the LO more than it gains, as
+W 28 L 0.25 takes another 6 % off the LO for an expected 0.74 %.
+
+The dummy devices now take the size of the quad, and the dummy tail runs
+1.1 mA against the detector's 0.8 mA, so that the extra gate load in normal
+mode also offsets the 0.2 degree lag that the biased lower pair puts on ref_in
+in test mode. The larger loads slowed the output filter, and Rfilter went from
+L 5.8 to L 4.8 to keep 5 ns.
+
+18. Detector path delay moved with the larger quad
+--------------------------------------------------
+
+The larger quad puts more capacitance on the sources of the quad, where the
+lower pair's current at the reference frequency turns a few degrees later, so
+theta_det moved by +3.3 to +4.0 degrees over the corners. This was seen in a copy
+of bench detector_offset that also took the phase of lo_p - lo_n, and it is
+not kept. With the datasheet's -165 degrees the readback bench read 6.87
+degrees at tt and 7.27 at ss_cold. Over tt, ss_cold and ff_hot at both band
+edges its errors about -165 spread from -0.86 to +7.27 degrees, so theta_det is
+now -162 degrees, near the centre of that spread, and the same runs read at
+most 4.27 degrees.

@@ -250,3 +250,23 @@ proc measure::readback {readings theta_det} {
     }
     return [list $best [wrap [expr {$best_angle - $theta_det}]]]
 }
+
+# ------------------------------------------------------------------------------
+# Detector offset
+# ------------------------------------------------------------------------------
+
+# Readings V_k = A cos(phi + 90 k + theta) + offset in the four LO phases k.
+# Returns {offset A}, the offset as the mean of the four and A as
+# hypot((V0 - V2)/2, (V1 - V3)/2).
+proc measure::detector {readings} {
+    if {[llength $readings] != 4} {
+        error "measure: four detector readings needed, got [llength $readings]"
+    }
+    lassign $readings v0 v1 v2 v3
+    set offset [expr {($v0 + $v1 + $v2 + $v3) / 4.0}]
+    set peak [expr {hypot(($v0 - $v2) / 2.0, ($v1 - $v3) / 2.0)}]
+    if {$peak == 0.0} {
+        error "measure: detector readings with no peak"
+    }
+    return [list $offset $peak]
+}

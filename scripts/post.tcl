@@ -190,6 +190,34 @@ proc post::readback {records} {
     figure mode_shift_deg $worst_shift
 }
 
+proc post::detector_offset {records} {
+    set readings [dict create]
+    foreach record [measure::records $records reading] {
+        if {[llength $record] != 2} {
+            error "reading line '$record' needs CODE VALUE"
+        }
+        lassign $record code value
+        if {$code ni {0 1 2 3}} {
+            error "reading of code $code, expected 0 to 3"
+        }
+        if {[dict exists $readings $code]} {
+            error "reading of code $code printed twice"
+        }
+        dict set readings $code $value
+    }
+    set values {}
+    for {set code 0} {$code < 4} {incr code} {
+        if {![dict exists $readings $code]} {
+            error "no reading for code $code"
+        }
+        lappend values [dict get $readings $code]
+    }
+    lassign [measure::detector $values] offset peak
+    puts "readings: [lmap value $values {format %.6f $value}] V"
+    figure offset_pct [expr {100.0 * $offset / $peak}]
+    figure peak_v $peak
+}
+
 proc post::linearity {records} {
     set names {error_deg error55_deg}
     if {![centred $records $names]} {
@@ -270,7 +298,7 @@ proc post::finerange {records} {
 # Main
 # ------------------------------------------------------------------------------
 
-set benches {function_tt function quadrant quadmc settling readback linearity finerange}
+set benches {function_tt function quadrant quadmc settling readback detector_offset linearity finerange}
 if {[llength $argv] < 1 || [lindex $argv 0] ni $benches} {
     puts stderr "usage: tclsh scripts/post.tcl BENCH \[LOG\], BENCH one of: $benches"
     exit 2

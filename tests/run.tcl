@@ -71,6 +71,16 @@ proc readings {phase theta {offset 0.0} {steps {0 0 0 0}}} {
     return $values
 }
 
+# Readings A cos(phase + 90 k + theta) + offset in the four LO phases
+proc detector_readings {peak phase theta offset} {
+    set values {}
+    for {set code 0} {$code < 4} {incr code} {
+        set angle [expr {($phase + 90.0 * $code + $theta) * acos(-1.0) / 180.0}]
+        lappend values [expr {$peak * cos($angle) + $offset}]
+    }
+    return $values
+}
+
 foreach file [lsort [glob [file join $root tests test_*.tcl]]] {
     source $file
 }

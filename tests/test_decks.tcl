@@ -179,6 +179,33 @@ test post_readback_known {
     near [dict get $figures mode_shift_deg] 0.8 1e-3
 }
 
+# Raw reading lines of the detector offset bench
+proc detector_lines {values} {
+    set lines {}
+    foreach code {0 1 2 3} value $values {
+        lappend lines "raw reading $code $value" "raw swing $code 1.1"
+    }
+    return $lines
+}
+
+test post_detector_offset_known {
+    set figures [run_post detector_offset [detector_lines [detector_readings 0.4 20 -165 0.004]]]
+    near [dict get $figures offset_pct] 1.0 1e-4
+    near [dict get $figures peak_v] 0.4 1e-5
+    set figures [run_post detector_offset [detector_lines [detector_readings 0.25 -110 -165 -0.002]]]
+    near [dict get $figures offset_pct] -0.8 1e-4
+    near [dict get $figures peak_v] 0.25 1e-5
+}
+
+test post_detector_offset_bad_input_fails {
+    set lines [detector_lines [detector_readings 0.4 20 -165 0.004]]
+    fails {run_post detector_offset [lreplace $lines 4 4]} "*no reading for code 2*"
+    fails {run_post detector_offset [linsert $lines 0 "raw reading 1 0.2"]} "*code 1 printed twice*"
+    fails {run_post detector_offset [lreplace $lines 2 2 "raw reading 1 0.2x"]} "*garbled*"
+    fails {run_post detector_offset [lreplace $lines 2 2 "raw reading 1"]} "*needs CODE VALUE*"
+    fails {run_post detector_offset [linsert $lines 0 "raw reading 4 0.2"]} "*code 4, expected 0 to 3*"
+}
+
 test post_missing_input_fails {
     if {![catch {run_post quadrant [list $centred_line "raw swing 0 1.0"]}]} {
         error "a quadrant log without its windows passed"

@@ -135,6 +135,30 @@ test readback_offset_and_step_either_side {
 }
 
 # ------------------------------------------------------------------------------
+# Detector offset
+# ------------------------------------------------------------------------------
+
+test detector_offset_and_peak_known {
+    lassign [measure::detector [detector_readings 0.4 20 -165 0.004]] offset peak
+    near $offset 0.004 1e-12
+    near $peak 0.4 1e-12
+    lassign [measure::detector [detector_readings 0.25 -70 30 -0.002]] offset peak
+    near $offset -0.002 1e-12
+    near $peak 0.25 1e-12
+    lassign [measure::detector {0.3 0.1 -0.3 -0.1}] offset peak
+    near $offset 0 1e-12
+    near $peak [expr {hypot(0.3, 0.1)}] 1e-12
+    lassign [measure::detector {-0.3 -0.1 0.3 0.1}] offset peak
+    near $peak [expr {hypot(0.3, 0.1)}] 1e-12
+}
+
+test detector_missing_or_flat_fails {
+    fails {measure::detector {0.3 0.1 -0.3}} "*four detector readings*"
+    fails {measure::detector {0.3 0.1 -0.3 -0.1 0.2}} "*four detector readings*"
+    fails {measure::detector {0.01 0.01 0.01 0.01}} "*no peak*"
+}
+
+# ------------------------------------------------------------------------------
 # Raw lines
 # ------------------------------------------------------------------------------
 

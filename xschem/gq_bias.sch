@@ -188,9 +188,9 @@ C {lab_pin.sym} 1220 670 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 700 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {50 uA to the output amplifier} 1240 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 700 0 0 {name=MDET
-W=8
+W=32
 L=1
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -199,7 +199,7 @@ C {lab_pin.sym} 1520 730 0 0 {name=l53 sig_type=std_logic lab=det_source}
 C {lab_pin.sym} 1480 700 0 1 {name=l54 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1520 670 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 700 0 0 {name=l56 sig_type=std_logic lab=vdd}
-T {50 uA to the detector} 1540 740 0 0 0.2 0.2 {}
+T {200 uA to the detector} 1540 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 700 0 0 {name=MDUM
 W=8
 L=1
@@ -214,9 +214,9 @@ C {lab_pin.sym} 1820 670 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 700 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {50 uA to the detector dummy} 1840 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1000 0 0 {name=MSWDET
-W=4
+W=16
 L=0.15
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -239,3 +239,29 @@ C {lab_pin.sym} 1780 1000 0 1 {name=l66 sig_type=std_logic lab=det_en}
 C {lab_pin.sym} 1820 1030 0 0 {name=l67 sig_type=std_logic lab=ib_dum}
 C {lab_pin.sym} 1820 1000 0 0 {name=l68 sig_type=std_logic lab=vdd}
 T {on in normal mode} 1840 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1300 0 0 {name=MOFFDET
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1520 1270 0 0 {name=l69 sig_type=std_logic lab=ib_det}
+C {lab_pin.sym} 1480 1300 0 1 {name=l70 sig_type=std_logic lab=det_en_b}
+C {lab_pin.sym} 1520 1330 0 0 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 1300 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {empties ib_det in normal mode, which the diode alone takes 150 ns to do} 1540 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1300 0 0 {name=MOFFDUM
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1820 1270 0 0 {name=l73 sig_type=std_logic lab=ib_dum}
+C {lab_pin.sym} 1780 1300 0 1 {name=l74 sig_type=std_logic lab=det_en}
+C {lab_pin.sym} 1820 1330 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 1300 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {empties ib_dum in test mode} 1840 1340 0 0 0.2 0.2 {}
