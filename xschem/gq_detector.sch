@@ -188,15 +188,23 @@ C {lab_pin.sym} 4220 30 0 0 {name=l46 sig_type=std_logic lab=source_b}
 C {lab_pin.sym} 4220 0 0 0 {name=l47 sig_type=std_logic lab=vss}
 T {W 20 L 0.25: 1.85 mV sigma VT, switches 0.4 mA on 1 Vppd} 4260 40 0 0 0.2 0.2 {}
 T {loads and output filter} 2900 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 3000 400 0 0 {name=Rload_p
+C {sky130_fd_pr/res_high_po_5p73.sym} 3000 400 0 0 {name=Rload_p_a
 L=65.3
 model=res_high_po_5p73
 spiceprefix=X
-mult=2}
+mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3000 -400 0 0 {name=Rload_p_b
+L=65.3
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3000 -430 0 0 {name=lbp1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3000 -370 0 0 {name=lbp2 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 2980 -400 0 0 {name=lbp3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3000 370 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3000 430 0 0 {name=l49 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 2980 400 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {two of L 65.3: 1.9 k, 0.08 % matching, 0.75 V drop} 3030 440 0 0 0.2 0.2 {}
+T {two of L 65.3, drawn apart: 1.9 k, 0.08 % matching, 0.75 V drop} 3030 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 400 0 0 {name=Cout_p model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 370 0 0 {name=l51 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 3200 430 0 0 {name=l52 sig_type=std_logic lab=vss}
@@ -214,15 +222,23 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 700 0 0 {name=Cfilter_p model=cap_mim_m3_
 C {lab_pin.sym} 3200 670 0 0 {name=l56 sig_type=std_logic lab=pd_p}
 C {lab_pin.sym} 3200 730 0 0 {name=l57 sig_type=std_logic lab=vss}
 T {22 x 22: 1 pF, 5 ns with the loads and 0.5 pF tester} 3230 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 3800 400 0 0 {name=Rload_n
+C {sky130_fd_pr/res_high_po_5p73.sym} 3800 400 0 0 {name=Rload_n_a
 L=65.3
 model=res_high_po_5p73
 spiceprefix=X
-mult=2}
+mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3800 -400 0 0 {name=Rload_n_b
+L=65.3
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3800 -430 0 0 {name=lbn1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3800 -370 0 0 {name=lbn2 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 3780 -400 0 0 {name=lbn3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3800 370 0 0 {name=l58 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3800 430 0 0 {name=l59 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 3780 400 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {two of L 65.3: 1.9 k, 0.08 % matching, 0.75 V drop} 3830 440 0 0 0.2 0.2 {}
+T {two of L 65.3, drawn apart: 1.9 k, 0.08 % matching, 0.75 V drop} 3830 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 400 0 0 {name=Cout_n model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4000 370 0 0 {name=l61 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 4000 430 0 0 {name=l62 sig_type=std_logic lab=vss}

@@ -14,15 +14,31 @@ C {iopin.sym} -400 -470 0 0 {name=p4 lab=tank_p}
 C {iopin.sym} -400 -440 0 0 {name=p5 lab=tank_n}
 C {iopin.sym} -400 -410 0 0 {name=p6 lab=ib_inj}
 T {ib_inj is the gate bias node. Its 50 uA flows through RSHIFT into MREF.} -400 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 0 0 0 0 {name=RTERM
+C {sky130_fd_pr/res_high_po_5p73.sym} -150 0 0 0 {name=RTERM_a
 L=1.4
 model=res_high_po_5p73
 spiceprefix=X
-mult=3}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=ref_in}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {three 150 ohm legs: 50 ohm termination} 40 40 0 0 0.2 0.2 {}
+mult=1}
+C {lab_pin.sym} -150 -30 0 0 {name=lta1 sig_type=std_logic lab=ref_in}
+C {lab_pin.sym} -150 30 0 0 {name=lta2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -170 0 0 1 {name=lta3 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} -75 0 0 0 {name=RTERM_b
+L=1.4
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -75 -30 0 0 {name=ltb1 sig_type=std_logic lab=ref_in}
+C {lab_pin.sym} -75 30 0 0 {name=ltb2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -95 0 0 1 {name=ltb3 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 0 0 0 {name=RTERM_c
+L=1.4
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 -30 0 0 {name=ltc1 sig_type=std_logic lab=ref_in}
+C {lab_pin.sym} 0 30 0 0 {name=ltc2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 0 0 1 {name=ltc3 sig_type=std_logic lab=vss}
+T {three 150 ohm legs, drawn apart: 50 ohm termination} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CCOUPLE model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l4 sig_type=std_logic lab=ref_in}
 C {lab_pin.sym} 300 30 0 0 {name=l5 sig_type=std_logic lab=gate_p}
