@@ -10,7 +10,7 @@
 set input_half   {nfet_01v8_lvt    w 5 l 0.15 nf 2 guard 0}
 set dummy        {nfet_01v8_lvt    w 5 l 0.15 nf 1 guard 0}
 set cascode      {nfet_01v8        w 5 l 0.15 nf 2 guard 0}
-set tail         {nfet_01v8        w 8 l 0.5 nf 23 guard 0}
+set tail         {nfet_01v8        w 23 l 0.5 nf 8 guard 0}
 set diode        {nfet_01v8        w 4 l 0.5 nf 2 guard 0}
 set inverter_up  {pfet_01v8        w 2 l 0.15 nf 1 guard 0}
 set nor_up       {pfet_01v8        w 4 l 0.15 nf 1 guard 0}
@@ -41,6 +41,7 @@ set track_width  0.4
 set stub_width   0.2
 set tap_height   0.6
 set cap_gap      4.0
+set cap_reach    2.4
 set res_pitch    2.2
 set edge         2.0
 
@@ -152,6 +153,15 @@ proc place {name spec x y {anchor {middle bottom}}} {
         dict set cell pitch [dict get $finger_pitch $key]
     }
     return $cell
+}
+
+# width and height of a kit cell, from a probe drawn and deleted
+proc size_of {spec} {
+    set probe [place probe $spec 0 0]
+    select cell probe
+    delete
+    select clear
+    return [list [expr {[value $probe x2] - [value $probe x1]}] [expr {[value $probe y2] - [value $probe y1]}]]
 }
 
 proc value {cell key} {
@@ -280,15 +290,23 @@ set outward(q)    1
 # Tail mirror, the diode between the two tails
 # ------------------------------------------------------------------------------
 
+# Each group is centred over its tail. The core is wide enough for both
+# groups and for the coupling capacitors below, which may reach cap_reach
+# past it, over the vss spine but clear of the gate descents. The
+# decoder sits between the two groups over the cascodes.
+lassign [size_of $coupling_cap] cap_width cap_height
+set cap_pitch     [expr {$cap_width + $cap_gap}]
+set group_spacing [expr {11 * $column_pitch + 6 * $slot_pitch + $group_gap}]
+set group_half    [expr {max([lindex [size_of $tail] 0], 5 * $slot_pitch + $pair_width) / 2.0}]
+set core_half     [expr {max($group_spacing / 2.0 + $group_half, 1.5 * $cap_pitch + $cap_width / 2.0 - $cap_reach)}]
+set group_x(i)    [expr {$core_left + $core_half - $group_spacing / 2.0}]
+set group_x(q)    [expr {$group_x(i) + $group_spacing}]
+
 set tail_tap_y    $edge
 set row_y         [expr {$tail_tap_y + $tap_height + 0.25}]
-set tail_i        [place Mtail_i $tail $core_left $row_y {left bottom}]
-
-# the decoder sits between the two groups over the cascodes
-set group_spacing [expr {11 * $column_pitch + 6 * $slot_pitch + $group_gap}]
-set tail_q        [place Mtail_q $tail [expr {[value $tail_i cx] + $group_spacing}] $row_y]
-set diode_cell    [place Mdiode $diode [expr {[value $tail_i cx] + $group_spacing / 2.0}] [value $tail_i y2] {middle top}]
-set core_right    [value $tail_q x2]
+set tail_i        [place Mtail_i $tail $group_x(i) $row_y]
+set tail_q        [place Mtail_q $tail $group_x(q) $row_y]
+set diode_cell    [place Mdiode $diode [expr {$core_left + $core_half}] [value $tail_i y2] {middle top}]
 set middle_x      [value $diode_cell cx]
 
 # x on the I side, or its mirror on the Q side
@@ -322,9 +340,12 @@ foreach cell [list $tail_i $diode_cell $tail_q] {
     set tail_drain_y($cell) $drain_y
 }
 
+# Drains go up from the two fingers either side of the middle (nf a
+# multiple of 4), which keeps each tail symmetric and the halves mirrored.
 set channel_one [channel one [expr {[value $tail_i y2] + 0.4}] {{tail_i tail_q} ib_sel}]
 foreach cell [list $tail_i $tail_q] net {tail_i tail_q} {
-    for {set i 5} {$i < [value $cell nf]} {incr i 12} {
+    set middle [expr {[value $cell nf] / 2}]
+    foreach i [list [expr {$middle - 1}] [expr {$middle + 1}]] {
         drop_to one $net [finger $cell $i] $tail_drain_y($cell)
     }
 }
@@ -342,8 +363,6 @@ reach one ib_sel [expr {$diode_x + 2.0}]
 set pair_tap_y    [expr {$channel_one + 0.2}]
 set pair_tap      [tap p $spine(i) $spine(q) $pair_tap_y]
 set row_y         [expr {$pair_tap_y + $tap_height + 0.25}]
-set group_x(i)    [value $tail_i cx]
-set group_x(q)    [value $tail_q cx]
 
 proc slot {side k} {
     global group_x slot_pitch
@@ -629,15 +648,7 @@ hwire metal1 $logic_tap $spine(i) [expr {$decoder_left - 0.8}] 0.3
 # Inputs at the bottom edge, gate resistors, gate bias divider
 # ------------------------------------------------------------------------------
 
-set probe      [place Ccouple_probe $coupling_cap 0 0]
-set cap_width  [expr {[value $probe x2] - [value $probe x1]}]
-set cap_height [expr {[value $probe y2] - [value $probe y1]}]
-select cell Ccouple_probe
-delete
-select clear
-
 # heights from the tail tap down to the bottom edge
-set cap_pitch  [expr {$cap_width + $cap_gap}]
 set cap_top    [expr {$tail_tap_y - 1.5}]
 set run(p)     [expr {$cap_top - $cap_height - 1.8}]
 set run(n)     [expr {$run(p) - $track_pitch}]
