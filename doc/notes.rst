@@ -142,6 +142,8 @@ the dummy already on. The readback bench takes its normal-mode windows 35 to
 settings read a mode change of 0.42 to 0.99 degree, against -0.06 to -0.15 in
 the first setting, where the detector had never been on. gq_bias now pulls
 ib_det low in normal mode and ib_dum low in test mode (MOFFDET and MOFFDUM).
+With the changes of notes 15 and 17 as well, the same bench reads a mode
+change of at most 0.22 degree at tt, 0.29 at ss_cold and 0.34 at ff_hot.
 
 15. Detector too slow to switch on
 ----------------------------------
