@@ -35,7 +35,7 @@ if centred gt 0
   * detuning steps that shrink towards the lock edge, where the phase moves
   * fastest: eight up, back to the centre for two dwells, eight down
   setplot const
-  compose detuning values 32e6 61e6 83e6 99e6 111e6 121e6 129e6 136e6
+  compose detuning values 20e6 38e6 52e6 62e6 69e6 75e6 80e6 85e6
   let steps  = length(detuning)
   let levels = vector(2*steps + 3)
   let levels[0] = vcentre

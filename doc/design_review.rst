@@ -288,9 +288,9 @@ The findings are listed in the table below.
        and old filter did, so the effective Q is 3.9 to 4.2 and the lock range
        about 115 MHz, over the 100 MHz of the budget.
      - minor
-     - Accepted: a wider lock range widens the fine range. The fine-range
-       staircase and span search were widened to reach the lock edge (note
-       19).
+     - Checked in the whole circuit once the 50 ohm termination was drawn as
+       three separate legs (note 19): the fine range at 2.48 GHz reads 75
+       degrees at ff_hot and 61 at ss_cold, and start-up about 11 ns.
      - fine_range and linearity rows; startup row.
    * - T6
      - The vctrl node carries about 4.1 pF (wells and varactors), 4.1 ns

@@ -196,15 +196,22 @@ above fref, replaces a step that leaves that bracket by the bracket's
 midpoint, and may take 16 runs. The case converged in 6 runs on the curve of
 tests/cases/centre_scurve.sp.
 
-19. Fine-range staircase too short
-----------------------------------
+19. Multiplier ignored on the kit's resistors
+---------------------------------------------
 
-With the filter damping the tank the lock range grew from about 90 MHz to
-about 125 MHz, and the fine-range staircase, which stepped at most 85 MHz from
-the centre, stayed locked to its last step (43 degrees at tt and 2.40 GHz),
-so it read the staircase and not the lock edge. The staircase now steps 32
-to 136 MHz, and the span search of the linearity and readback benches steps
-25 MHz instead of 15 MHz.
+After the output amplifier's loads moved to res_high_po_5p73, the fine range
+read 62 to 79 degrees and the lock range about 125 MHz, against about 90 MHz
+before. The termination of ref_in was one res_high_po_5p73 instance with m=3,
+meant as three 150 ohm legs, and the detector's loads were single instances
+with m=2. A deck of kit resistors alone, run through signoff sim, showed m
+ignored on res_high_po_5p73 and res_high_po_1p41 (m=3 read 152 ohm), while
+m=280 on cap_var_lvt gave 280 fingers. The reference then saw 150 ohm, was
+injected 1.5 times too strongly, and the detector's loads were 3.8 kohm in the
+whole circuit's runs. Every parallel resistor is now a separate instance
+(RTERM_a to RTERM_c, Rload_p_a and Rload_p_b, and so on), and with the 50 ohm
+termination the lock range is about 70 MHz at ff_hot and 2.48 GHz. The
+fine-range staircase and the span search, widened for the 125 MHz that was
+seen, went back to their first steps.
 
 20. Detector bias slow to switch off
 ------------------------------------

@@ -254,7 +254,7 @@ test post_missing_input_fails {
 # Span search
 # ------------------------------------------------------------------------------
 
-# 25 MHz steps at -500 MHz/V are 0.05 V, so 500 deg/V moves 25 deg a step
+# 15 MHz steps at -500 MHz/V are 0.03 V, so 500 deg/V moves 15 deg a step
 test span_interpolates_both_sides {
     lassign [measure::record [run_case span_known] span] span low high
     near $span 40 0
@@ -263,15 +263,15 @@ test span_interpolates_both_sides {
 }
 
 test span_stops_at_unlock {
-    lassign [measure::record [run_case span_known {reach=1 reach=0.07}] span] span low high shift_low shift_high
-    near $high 0.85 0.002
-    near $shift_high 25 0.5
-    near $low 0.95 0.002
+    lassign [measure::record [run_case span_known {reach=1 reach=0.065}] span] span low high shift_low shift_high
+    near $high 0.84 0.002
+    near $shift_high 30 0.5
+    near $low 0.96 0.002
 }
 
 test span_extends_a_short_side {
     lassign [measure::record [run_case span_known {gain=500 gain=100}] span] span low high
-    near $high [expr {0.9 - 0.2 * sin(40 * acos(-1) / 180) / sin(20 * acos(-1) / 180)}] 0.005
+    near $high [expr {0.9 - 0.12 * sin(40 * acos(-1) / 180) / sin(12 * acos(-1) / 180)}] 0.005
 }
 
 test toggle_levels {

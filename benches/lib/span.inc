@@ -2,7 +2,7 @@
 * span.inc   Control voltages of a given fine phase each side
 * ------------------------------------------------------------------------------
 *
-* Control-section code, after centre.inc. Steps vctl from the centre in 25 MHz
+* Control-section code, after centre.inc. Steps vctl from the centre in 15 MHz
 * steps of detuning, four up and four down, measures the locked phase at each
 * step, and interpolates the control voltage where the phase has moved by
 * span_deg from the centre. A side that unlocks first stops at its last locked
@@ -16,7 +16,7 @@ let probe_index = 0
 while probe_index lt 10
   let offset = probe_index - 5*(probe_index gt 4)
   let sign_of = 1 - 2*(probe_index gt 4)
-  let levels[probe_index] = vcentre + sign_of*offset*25e6/slope
+  let levels[probe_index] = vcentre + sign_of*offset*15e6/slope
   let probe_index = probe_index + 1
 end
 let onset  = 30n
