@@ -13,7 +13,8 @@
 .csparam tstep={tmax}
 
 vsup      vdd        0       {vdd}
-iiref     vdd        iref    50u
+.param iref_scale=1
+iiref     vdd        iref    {50u*iref_scale}
 ven       en         0       {vdd}
 vdet_en   det_en     0       {vdd}
 

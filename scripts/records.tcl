@@ -59,8 +59,8 @@ set coarse   [simulate linearity_2p5 linearity {tt} --at stretch=1]
 set fine     [simulate linearity_1p25 linearity {tt} --at tmax=1.25e-12 --at stretch=1]
 set weak     [simulate weak_reference quadrant {tt} --at fref=2.44e9 --at ref_open=0.005]
 set crossing_corners {ss_cold ss_hot ff_low_hot ss_rc_low ff_rc_high}
-set crossings [simulate_with benches/crossings.toml crossings {startup quadrant function} $crossing_corners]
-set biases    [simulate_with benches/crossings.toml iref {startup quadrant function} {tt} --at iref_scale=0.8,1.2]
+set crossings [simulate_with benches/crossings.toml crossings {startup quadrant function detector_offset} $crossing_corners --samples 2]
+set biases    [simulate_with benches/crossings.toml iref {startup quadrant function detector_offset} {tt} --at iref_scale=0.8,1.2 --samples 2]
 set mismatch  [simulate quadmc_corners quadmc {ss_cold ff_hot} --samples 30]
 
 # netlist comparisons of the redrawn leaves, run now from the two revisions
@@ -87,6 +87,25 @@ proc row_values {folder} {
         lappend found [list $row $where $value]
     }
     return $found
+}
+
+# Smallest detector peak of the runs whose folder matches a pattern, from
+# their post logs; the two mismatch samples only widen the spread
+proc least_peak {folder pattern} {
+    set peaks {}
+    foreach log [glob -nocomplain [file join $folder spec detector_offset $pattern post.log]] {
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        if {![regexp -line {^peak_v = (\S+)$} $text -> peak]} {
+            error "records: no peak_v in $log"
+        }
+        lappend peaks $peak
+    }
+    if {[llength $peaks] == 0} {
+        error "records: no detector_offset run matches $pattern in $folder"
+    }
+    return [format %.3g [tcl::mathfunc::min {*}$peaks]]
 }
 
 # Worst value of a row over the runs whose place matches a pattern
@@ -305,7 +324,8 @@ line "The shortest bench of each block was run once at the crossings of the"
 line "specification's ranges, through benches/crossings.toml: startup for the"
 line "oscillator, quadrant at 2.40 and 2.48 GHz for the filter, selector and"
 line "output amplifier, and function (test mode at 2.44 GHz) for the injection,"
-line "detector bias and whole circuit. The crossings are ss_cold (ss, 1.62 V,"
+line "detector bias and whole circuit, and detector_offset for the detector. The"
+line "crossings are ss_cold (ss, 1.62 V,"
 line "-40 C, R and C high, a CI corner), ss_hot (ss, 1.62 V, 85 C, R and C high),"
 line "ff_low_hot (ff, 1.62 V, 85 C, R and C low), ss_rc_low (ss, 1.62 V, -40 C, R"
 line "and C low), ff_rc_high (ff, 1.98 V, 85 C, R and C high), and tt with iref at"
@@ -314,21 +334,27 @@ line ""
 set rows {}
 set crossing_values [row_values $crossings]
 set bias_values [row_values $biases]
-foreach {label values pattern} [list \
-        ss_cold $crossing_values "ss_cold*" ss_hot $crossing_values "ss_hot*" \
-        ff_low_hot $crossing_values "ff_low_hot*" ss_rc_low $crossing_values "ss_rc_low*" \
-        ff_rc_high $crossing_values "ff_rc_high*" \
-        "tt, iref 0.8" $bias_values "*iref_scale=0.8*" "tt, iref 1.2" $bias_values "*iref_scale=1.2*"] {
+foreach {label values folder pattern glob} [list \
+        ss_cold $crossing_values $crossings "ss_cold*" "ss_cold_*" \
+        ss_hot $crossing_values $crossings "ss_hot*" "ss_hot_*" \
+        ff_low_hot $crossing_values $crossings "ff_low_hot*" "ff_low_hot_*" \
+        ss_rc_low $crossing_values $crossings "ss_rc_low*" "ss_rc_low_*" \
+        ff_rc_high $crossing_values $crossings "ff_rc_high*" "ff_rc_high_*" \
+        "tt, iref 0.8" $bias_values $biases "*iref_scale=0.8*" "*iref_scale_0.8*" \
+        "tt, iref 1.2" $bias_values $biases "*iref_scale=1.2*" "*iref_scale_1.2*"] {
     lappend rows [list $label [worst $values startup $pattern max] [worst $values quadrant_step $pattern max] \
                       [worst $values swing $pattern min] [worst $values swing_flatness $pattern max] \
-                      [worst $values selector_stress $pattern max] [worst $values function_corners $pattern min]]
+                      [worst $values selector_stress $pattern max] [worst $values function_corners $pattern min] \
+                      [least_peak $folder $glob]]
 }
 line "The figures at each crossing are given in the table below."
 line ""
-table {Crossing {Start-up (ns)} {Quadrant step (deg)} {Swing (Vppd)} {Flatness (dB)} {Selector peak (V)} {Locked codes}} $rows
+table {Crossing {Start-up (ns)} {Quadrant step (deg)} {Swing (Vppd)} {Flatness (dB)} {Selector peak (V)} {Locked codes} {Detector peak (V)}} $rows
 line "The limits are those of the rows startup (200 ns), quadrant_step (4 deg),"
 line "swing (0.5 Vppd), swing_flatness (1 dB), selector_stress (1.98 V) and"
-line "function_corners (4 codes)."
+line "function_corners (4 codes). The detector's peak comes from bench"
+line "detector_offset, the least of its two mismatch samples; the plan asks for"
+line "0.4 V at ss_cold."
 line ""
 
 # mismatch at the extreme corners
