@@ -7,7 +7,7 @@
 .param fref=2.44e9
 
 * The readings need their mean and peak, not the phase, so the step is 10 ps
-* in place of the 2.5 ps of the phase benches. A 5 ps run gives the same offset
+* in place of the 5 ps of the phase benches. A 5 ps run gives the same offset
 * within 0.0001 % of the peak and the same peak within 0.02 %.
 .param tmax=10p
 .csparam tstep={tmax}

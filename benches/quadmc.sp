@@ -7,7 +7,7 @@
 .param fref=2.44e9
 .include ../netlist/coils.spice
 
-.param tmax=2.5p
+.param tmax=5p
 .csparam tstep={tmax}
 
 vsup      vdd        0       {vdd}

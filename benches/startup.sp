@@ -16,6 +16,10 @@ vquad1    quad1_src  0  0
 * density that .noise finds at its terminals; trrandom repeats with the seed.
 inoise    xdut.xana.tank_p  xdut.xana.tank_n  dc 0 ac 1 trrandom(2 20p 0 {noise_sigma})
 
+* tank swing probe, so that the run can stop once the swing is there
+bswing    swing      0  v = abs(v(xdut.xana.tank_p) - v(xdut.xana.tank_n))
+rswing    swing      0  1meg
+
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
@@ -46,7 +50,10 @@ alterparam en_held = 0
 alterparam noise_sigma = $&sigma
 reset
 alter @vref[sin] = [ 0 0 $&fref ]
-save v(xdut.xana.tank_p) v(xdut.xana.tank_n)
+save v(xdut.xana.tank_p) v(xdut.xana.tank_n) v(swing)
+* The run stops a little past the 0.6 Vppd threshold; an oscillator that never
+* gets there runs the whole 220 ns, which is printed as its start-up time.
+stop when v(swing) > 0.35
 tran $&tstep 220n 0 $&tstep
 
 let tank    = abs(v(xdut.xana.tank_p) - v(xdut.xana.tank_n))

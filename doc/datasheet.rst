@@ -16,8 +16,10 @@ current-steering selector add the quadrant, 90 degrees a code, and a limiting
 amplifier drives the mixer's LO port. In test mode a Gilbert-cell detector
 mixes the LO with the reference, so the phase can be read as a DC voltage.
 
-Every figure in this datasheet comes from a simulation of the schematic (no
-block is drawn yet). The run that made each one is named beside it.
+The polyphase filter and the selector are drawn, and every figure of the
+characteristics comes from simulations in which those two blocks are their
+extracted layouts and every other block its schematic. The run that made each
+figure is named beside it.
 
 2. Operating conditions
 -----------------------
@@ -211,7 +213,10 @@ The fine phase follows the control voltage through the injection-locked VCO.
 The centre, where the free-running frequency of the assembled circuit equals
 the reference, is found for each part and channel by a search on vctrl with
 the reference held at zero; the benches do the same within 0.5 MHz. The
-control slope is negative: raising vctrl lowers the free-running frequency.
+control slope is positive: raising vctrl raises the free-running frequency.
+The varactors tune between about 0.3 and 0.9 V of vctrl, so the centring
+vctrl of every corner and channel lies in that span, and the tuning curve is
+flat outside it (doc/records.rst, section 1).
 
 6. Test mode and readback
 -------------------------
@@ -227,7 +232,7 @@ within an 80 ns dwell after tmode rises). The reading of code k is
 where phi_k is the phase of lo_p - lo_n against the reference at code k and
 theta_det is the detector's own path delay, a design constant:
 
-    theta_det = -165 degrees
+    theta_det = -162 degrees
 
 For each adjacent pair (k, k+1), with code 3 followed by code 0, the reading
 angle is atan2(-V_k+1, V_k). The pair whose reading angle lies nearest to 90
@@ -251,8 +256,5 @@ signoff/pending.
   readings from their own sources.
 - The real-number model is not built, so the model agreement row has no
   figure.
-- The polyphase filter and the selector are not drawn, so no figure comes
-  from an extracted layout yet.
-- The detector's offset with mismatch is 1.4 % of its peak at tt, against the
-  1 % that the readback budget allows. The readback row is simulated without
-  mismatch.
+- The stretch linearity over +-55 degrees is recorded by make records only
+  (doc/records.rst), not run in CI.

@@ -87,9 +87,11 @@ The findings are listed in the table below.
      - The trapezoidal rule pulls the tank by (w h)^2/12, 4 to 7 degrees of
        locked phase at 10 ps steps when the step differs between runs.
      - serious
-     - One maximum step of 2.5 ps in every phase run, centring included
-       (the parameter tmax of benches/lib/stand.inc).
-     - Linearity at 2.5 and 1.25 ps, recorded (doc/records.rst).
+     - One maximum step in every phase run, centring included (the
+       parameter tmax of benches/lib/stand.inc): 2.5 ps in the first
+       circuit, 5 ps since the drawn blocks are simulated extracted (note
+       25), where the pull is 1.2 MHz and common to every run of a bench.
+     - Linearity at 5 and 2.5 ps, recorded (doc/records.rst).
    * - R8
      - Timed to 90 % of its own swing, an oscillator that never starts reads
        about 0 ns; a dead tank that follows the reference looks locked.

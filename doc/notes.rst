@@ -279,3 +279,21 @@ degrees at tt and 7.27 at ss_cold. Over tt, ss_cold and ff_hot at both band
 edges its errors about -165 spread from -0.86 to +7.27 degrees, so theta_det is
 now -162 degrees, near the centre of that spread, and the same runs read at
 most 4.27 degrees.
+
+25. CI time with the drawn blocks
+---------------------------------
+
+With the filter and selector simulated from their extracted layouts (86 MOS
+devices in the selector against 58 in its schematic, and some 260 parasitic
+capacitors), each time step of the whole circuit cost about 1.4 times as much
+as before, and single runs at tt under a full machine took 6.4 CPU-minutes
+for quadrant, 10 for finerange and 19 for readback, which put CI near 390
+CPU-minutes. The selector's tails were redrawn as 8 fingers of 23 um in place
+of 23 of 8 um, which took 30 devices out of the extracted netlist. The
+maximum step of the phase benches went from 2.5 to 5 ps: at tt and 2.44 GHz
+the quadrant step read 1.0883 and 1.0890 degrees, the swing 1.0671 and 1.0662
+Vppd, and the linearity 0.64412 and 0.64424 degree, at half the CPU time. The
+start-up bench now stops once the tank passes 0.7 Vppd, so a healthy
+oscillator costs 19 s in place of 5 minutes, while one that never starts still
+runs the whole 220 ns.
+

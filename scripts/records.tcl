@@ -55,8 +55,8 @@ proc raw {folder bench corner} {
 set tuning   [simulate tuning tuning $corners]
 set varactor [simulate varactor varactor $corners]
 set op       [simulate vco_op vco_op $corners --schematic]
-set coarse   [simulate linearity_2p5 linearity {tt} --at stretch=1]
-set fine     [simulate linearity_1p25 linearity {tt} --at tmax=1.25e-12 --at stretch=1]
+set coarse   [simulate linearity_5 linearity {tt} --at stretch=1]
+set fine     [simulate linearity_2p5 linearity {tt} --at tmax=2.5e-12 --at stretch=1]
 set weak     [simulate weak_reference quadrant {tt} --at fref=2.44e9 --at ref_open=0.005]
 set crossing_corners {ss_cold ss_hot ff_low_hot ss_rc_low ff_rc_high}
 set crossings [simulate_with benches/crossings.toml crossings {startup quadrant function detector_offset} $crossing_corners --samples 2]
@@ -257,11 +257,11 @@ table {Corner {PMOS source (mA)} {Each pair device (mA)} {Injection tail (mA)} {
 line "4. Step size"
 line "------------"
 line ""
-line "Bench linearity was run at tt with the maximum step of every run at 2.5 ps"
-line "and at 1.25 ps. The two must agree within 0.5 degree."
+line "Bench linearity was run at tt with the maximum step of every run at 5 ps,"
+line "as in CI, and at 2.5 ps. The two must agree within 0.5 degree."
 line ""
 set rows {}
-foreach {label folder} [list 2.5 $coarse 1.25 $fine] {
+foreach {label folder} [list 5 $coarse 2.5 $fine] {
     set found [dict create]
     foreach run [glob [file join $folder spec linearity tt* post.log]] {
         set handle [open $run]

@@ -22,7 +22,15 @@ The selector is what sets the design apart. Both of its input pairs stay
 biased in every code, and the code only steers each pair's current through
 cascodes, straight, crossed or dumped to VDD. Every polyphase output therefore
 sees the same gate and Miller load in every code, so the quadrature error does
-not depend on the code.
+not depend on the code. The filter works at a low impedance (about 800 ohm
+differential at its input), which also damps the tank, so the selector pairs
+are switched hard at every corner. Their gates are AC-coupled and biased at
+0.70 VDD, where the tank's common-mode second harmonic no longer turns into
+an I and Q phase error.
+
+The polyphase filter and the selector, where quadrature is won or lost, are
+drawn in Magic by layout/gq_ppf.tcl and layout/gq_selector.tcl, and every
+bench simulates their extracted netlists.
 
 The blocks are listed in the table below. Each leaf is an xschem schematic;
 the levels above are hand-written SPICE.
@@ -30,13 +38,13 @@ the levels above are hand-written SPICE.
 | Block | File | Content |
 |---|---|---|
 | gq_bias | xschem/gq_bias.sch | mirrors from the 50 uA iref, en and det_en switches |
-| gq_vco | xschem/gq_vco.sch | cross-coupled nfet_01v8 pair, 4.4 mA PMOS source into the coil centre tap, cap_var_lvt varactors on vctrl |
-| gq_inject | xschem/gq_inject.sch | 50 ohm termination, MIM coupling, NMOS pair onto the tank at 1.5 mA |
-| gq_ppf | xschem/gq_ppf.sch | two-stage RC-CR filter in res_high_po and cap_mim_m3_1, staggered poles |
-| gq_selector | xschem/gq_selector.sch | two always-biased input pairs, twelve steering cascodes, decoder of quad[1:0] |
+| gq_vco | xschem/gq_vco.sch | cross-coupled nfet_01v8 pair, 4.4 mA PMOS source into the coil centre tap, cap_var_lvt varactors with their gates on the tank and n-wells on vctrl |
+| gq_inject | xschem/gq_inject.sch | 50 ohm termination (three 150 ohm legs), MIM coupling, NMOS pair onto the tank at 1.5 mA |
+| gq_ppf | xschem/gq_ppf.sch, layout/gq_ppf.tcl | two-stage RC-CR filter in res_high_po_2p85 and cap_mim_m3_1, 884 ohm and 88 fF, then 713 ohm and 76 fF |
+| gq_selector | xschem/gq_selector.sch, layout/gq_selector.tcl | two always-biased input pairs with AC-coupled gates, twelve steering cascodes, decoder of quad[1:0] |
 | gq_outamp | xschem/gq_outamp.sch | AC-coupled limiting NMOS pair, resistive loads |
-| gq_detector | xschem/gq_detector.sch | Gilbert cell with a 5 ns output filter and a switched dummy on lo_p and lo_n |
-| gq_analog | netlist/gq_analog.spice | every leaf, the two lumped coils and the estimated wire loads |
+| gq_detector | xschem/gq_detector.sch | Gilbert cell on a 0.8 mA tail, 5 ns output filter, a switched dummy of the same gate load on lo_p and lo_n |
+| gq_analog | netlist/gq_analog.spice | every leaf, the two lumped coils, the estimated loads of the undrawn wires and the varactor wells' junction |
 | geoquad | netlist/geoquad.spice | top level |
 | coils | netlist/coils.spice | tank and selector load coils, 5 nH differential, Q = 10 |
 
@@ -111,8 +119,8 @@ and 2.48 GHz against 4). The stretch fine range misses 55 degrees at ff_hot and
 
 ## 4. Use
 
-The project needs the SKY130 PDK under $PDK_ROOT, ngspice, xschem, Tcl and
-make, and the sign-off command `signoff`. Only a run of `signoff` whose last
+The project needs the SKY130 PDK under $PDK_ROOT, ngspice, xschem, Magic, Tcl
+and make, and the sign-off command `signoff`. Only a run of `signoff` whose last
 line is SIGNOFF PASS is signed off.
 
 Two commands do all the set-up and run the project on a fresh machine:
@@ -127,30 +135,37 @@ Other targets are listed below.
 | Target | What it does |
 |---|---|
 | make netlists | leaf netlists from the schematics into build/xschem |
+| make layout | the drawn filter and selector from their Magic scripts into build/layout |
+| make layout_plots | the layout views doc/plots/gq_ppf_layout.png and gq_selector_layout.png; needs KLayout's Python module |
 | make sim BENCH=quadrant CORNER=ss_cold | one bench at one corner; an unknown name is refused |
 | make signoff | `signoff run signoff/geoquad.toml`, every row at every corner |
-| make records | the recorded runs of doc/records.rst (tuning curve, varactor, operating points, step size, a too-weak reference); needs gnuplot (Debian's gnuplot-nox) for doc/plots/tuning.png |
+| make records | the recorded runs of doc/records.rst (tuning curve, varactor, operating points, step size, a too-weak reference, netlist comparisons, corner crossings, quadrant mismatch at ss_cold and ff_hot); needs gnuplot (Debian's gnuplot-nox) for doc/plots/tuning.png |
 
-CI (.ci/run) builds the netlists, runs `make test`, and runs `signoff run` on
-every configuration in signoff/.
+CI (.ci/run) builds the netlists and the layouts, runs `make test`, and runs
+`signoff run` on every configuration in signoff/: geoquad.toml (kind models,
+every row of the specification and the project's own rows), gq_ppf.toml and
+gq_selector.toml (kind analog, the drawn blocks).
 
 ## 5. Verification
 
 Every row of the specification has its bench, an ngspice deck under benches/
 that instantiates `geoquad` (or, for quadmc, the filter, selector and output
 amplifier alone), feeds the supply as {vdd} and the reference as {fref} at
--10 dBm from 50 ohm, and loads lo_p and lo_n with 100 fF each. The benches
+-10 dBm from 50 ohm, and loads lo_p and lo_n with 100 fF each. The drawn
+filter and selector enter every bench as the netlists that signoff extracts
+from their layouts (capacitance only), and the estimated loads of their nets
+have left gq_analog. The benches
 share their control-section code in benches/lib:
 
 | File | What it does |
 |---|---|
-| centre.inc | secant search on vctrl for the free-running centre of the assembled circuit, reference at zero, within 0.5 MHz; fails on a centre out of reach or a dead oscillator |
+| centre.inc | secant search on vctrl, held inside its bracket, for the free-running centre of the assembled circuit, reference at zero, within 0.5 MHz; fails on a centre out of reach or a dead oscillator |
 | freerun.inc | free-running frequency and swing at one control voltage |
 | span.inc | control voltages of a given fine phase each side, from a staircase of 15 MHz steps |
 | stair.inc, toggle.inc | control staircases and logic schedules as PWL sources |
 | phasor.inc, window.inc | phase of the fundamental over whole periods of the reference |
 
-Every phase run, centring included, has one maximum step of 2.5 ps (the
+Every phase run, centring included, has one maximum step of 5 ps (the
 parameter tmax). Each deck prints raw lines, and scripts/post.tcl turns them
 into figures: phases are wrapped to (-180, 180], the code step is taken as +90
 degrees, errors are printed as magnitudes, and a run that did not centre or
@@ -158,11 +173,28 @@ lock prints nan, which fails its row. The measurement code has its own tests
 (`make test`), with known-answer signals, both orders wherever a worst is
 picked, and missing or garbled input.
 
+Each drawn block has a configuration of kind analog, which requires zero DRC
+errors (the kit's KLayout deck and Magic's full rules), an LVS match with
+Netgen and one row on the block alone, simulated extracted:
+
+| Configuration | Row | Bench | Limit |
+|---|---|---|---|
+| signoff/gq_ppf.toml | ppf_quadrature: Q against I off 90 degrees, driven at the tank's level, loaded by the selector | ppf_quadrature | at most 2.0 deg |
+| signoff/gq_selector.toml | selector_step: worst code step off 90 degrees, exact quadrature drive with the tank's common-mode second harmonic | selector_step | at most 1.0 deg |
+
+The project's own rows in signoff/geoquad.toml are mode_change, selector_stress
+and detector_offset (the sigma over 30 mismatch samples at tt of the
+detector's offset, the mean of its four quadrant readings, over its peak, at
+most 1 %, from bench detector_offset).
+
 Start-up is timed from en rising to 0.6 Vppd on the tank with injection off.
 Since transient devices are silent, the tank gets a seeded noise current whose
 density is taken from a .noise analysis of the biased circuit. The fault
 weak_pair (tests/faults/weak_pair.patch) draws the cross-coupled pair at W 3
-in place of W 30, and must fail the startup row.
+in place of W 30, and must fail the startup row. The layout fault
+ppf_long_route (tests/faults/ppf_long_route.patch) drops the parentheses of
+the formula that pads one filter output's route, so i_p runs 135 um in place
+of 59 um; it passes DRC and LVS and must fail the ppf_quadrature row.
 
 The CI time was measured on this machine with .ci/run on clean clones with an
 empty HOME, twice: 22 minutes on 8 cores with 146 minutes of CPU (commit
@@ -191,9 +223,10 @@ startup row at every corner in another 87 seconds.
 | Folder | Content |
 |---|---|
 | xschem/ | leaf schematics and symbols, xschemrc |
-| netlist/ | hand-written levels above the leaves, lumped coils |
-| benches/ | ngspice decks; benches/lib holds the control-section code they share |
-| scripts/ | Tcl for the make targets and the bench figures (measure.tcl, post.tcl) |
-| signoff/ | geoquad.toml, the copy of the locked limits, pending |
+| netlist/ | hand-written levels above the leaves, lumped coils, the scale factors of the kit's n-well junction model |
+| layout/ | Magic scripts of the drawn filter and selector |
+| benches/ | ngspice decks; benches/lib holds the control-section code they share; crossings.toml adds the corner crossings of the records |
+| scripts/ | Tcl for the make targets and the bench figures (measure.tcl, post.tcl), compare.tcl for Netgen comparisons of schematics, layout_plot.py for the layout views (KLayout) |
+| signoff/ | geoquad.toml, gq_ppf.toml, gq_selector.toml, the copy of the locked limits, pending |
 | tests/ | run.tcl and its tests; cases/ holds the known-answer decks, faults/ the planted faults |
 | doc/ | datasheet.rst, design_review.rst, notes.rst, records.rst (written by make records), plots |
