@@ -235,9 +235,13 @@ The findings are listed in the table below.
      - mode_change reads 0.99 degree at ff_hot against 1, and the LO swing
        at ff_hot 0.63 Vppd against 0.5.
      - minor
-     - The selector now switches fully, so the LO swing no longer follows the
-       corner; the detector and its dummy were resized together (D4). The aim
-       is 0.8 degree and 0.6 Vppd at every corner and crossing.
+     - The selector now switches fully, and the detector's bias is switched
+       off fast in normal mode (notes 20 and 21), with its dummy resized
+       with it (D4). The aim is 0.8 degree and 0.6 Vppd at every corner and
+       crossing. The mode change now reads at most 0.3 degree. The swing is
+       met at the three corners but reads 0.566 Vppd at ss, 1.62 V and 85 C
+       and 2.48 GHz, short of the 0.6 Vppd aim, though inside the 0.5 Vppd of
+       the specification.
      - mode_change and swing rows; corner crossings (doc/records.rst,
        section 7).
    * - D7

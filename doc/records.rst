@@ -6,15 +6,19 @@ Geoquad recorded runs
 =====================
 
 This file is written by scripts/records.tcl (make records) from the runs it
-starts, all on the schematic. It is not edited by hand.
+starts, through signoff/geoquad.toml, so the drawn filter and selector are
+simulated from their extracted layouts and every other block from its
+schematic. It is not edited by hand.
 
 1. Tuning curve
 ---------------
 
 The free-running frequency of the assembled circuit (injection pair biased,
 reference at zero behind 50 ohm, filter and selector attached) was measured
-by bench tuning at each corner. The specification's band needs 2.32 to 2.56
-GHz inside vctrl 0.1 V to VDD - 0.1 V.
+by bench tuning at each corner. The varactor gates sit on the tank and their
+n-wells on vctrl, with the kit's n-well junction of the drawn arrays on
+vctrl. The specification's band needs 2.32 to 2.56 GHz inside vctrl 0.1 V
+to VDD - 0.1 V.
 
 The band edges of each corner are given in the table below.
 
@@ -27,19 +31,19 @@ The band edges of each corner are given in the table below.
      - Least swing (Vppd)
      - Covers 2.32 to 2.56 GHz
    * - tt
-     - 2.692
-     - 2.203
-     - 0.58
+     - 2.191
+     - 2.679
+     - 0.61
      - yes
    * - ss_cold
-     - 2.635
-     - 2.277
-     - 0.55
+     - 2.236
+     - 2.636
+     - 0.52
      - yes
    * - ff_hot
-     - 2.739
-     - 2.158
-     - 0.24
+     - 2.138
+     - 2.711
+     - 0.27
      - yes
 
 The curves are plotted in plots/tuning.png.
@@ -48,7 +52,8 @@ The curves are plotted in plots/tuning.png.
 -----------
 
 Bench varactor drives one tank varactor as drawn in gq_vco (280 fingers of
-W 2 um, L 0.18 um, well on the tank at 0.82 V) with an AC source at 2.44 GHz.
+W 2 um, L 0.18 um, gate on the tank at 0.82 V, n-well on vctrl) with an AC
+source at 2.44 GHz.
 Its capacitance and Q against vctrl are given in the table below.
 
 .. list-table::
@@ -59,45 +64,45 @@ Its capacitance and Q against vctrl are given in the table below.
      - ss_cold
      - ff_hot
    * - 0.00
+     - 1.153 pF, Q 27.5
+     - 0.997 pF, Q 27.3
+     - 1.316 pF, Q 32.8
+   * - 0.20
+     - 1.130 pF, Q 20.1
+     - 0.959 pF, Q 20.4
+     - 1.303 pF, Q 23.5
+   * - 0.40
+     - 1.024 pF, Q 14.2
+     - 0.825 pF, Q 15.9
+     - 1.227 pF, Q 15.3
+   * - 0.60
+     - 0.705 pF, Q 15.3
+     - 0.557 pF, Q 24.3
+     - 0.905 pF, Q 12.5
+   * - 0.80
+     - 0.505 pF, Q 102.4
+     - 0.455 pF, Q 122.3
+     - 0.565 pF, Q 89.7
+   * - 1.00
+     - 0.480 pF, Q 137.6
+     - 0.440 pF, Q 141.0
+     - 0.522 pF, Q 168.8
+   * - 1.20
+     - 0.476 pF, Q 139.1
+     - 0.438 pF, Q 142.1
+     - 0.518 pF, Q 171.2
+   * - 1.40
+     - 0.476 pF, Q 139.2
+     - 0.438 pF, Q 142.2
+     - 0.517 pF, Q 171.4
+   * - 1.60
+     - 0.476 pF, Q 139.3
+     - 0.437 pF, Q 142.2
+     - 0.517 pF, Q 171.5
+   * - 1.80
      - 0.476 pF, Q 139.3
      - 0.437 pF, Q 142.3
      - 0.517 pF, Q 171.5
-   * - 0.20
-     - 0.476 pF, Q 139.3
-     - 0.437 pF, Q 142.2
-     - 0.517 pF, Q 171.4
-   * - 0.40
-     - 0.476 pF, Q 139.1
-     - 0.437 pF, Q 142.2
-     - 0.519 pF, Q 170.7
-   * - 0.60
-     - 0.478 pF, Q 138.3
-     - 0.438 pF, Q 142.1
-     - 0.533 pF, Q 153.6
-   * - 0.80
-     - 0.495 pF, Q 120.0
-     - 0.440 pF, Q 141.2
-     - 0.692 pF, Q 18.9
-   * - 1.00
-     - 0.636 pF, Q 18.8
-     - 0.451 pF, Q 128.1
-     - 1.126 pF, Q 12.9
-   * - 1.20
-     - 0.981 pF, Q 13.5
-     - 0.535 pF, Q 30.0
-     - 1.284 pF, Q 19.4
-   * - 1.40
-     - 1.120 pF, Q 18.7
-     - 0.799 pF, Q 15.8
-     - 1.313 pF, Q 28.6
-   * - 1.60
-     - 1.151 pF, Q 26.0
-     - 0.951 pF, Q 19.7
-     - 1.317 pF, Q 37.2
-   * - 1.80
-     - 1.156 pF, Q 32.8
-     - 0.995 pF, Q 26.5
-     - 1.318 pF, Q 43.1
 
 The control voltage of each column is scaled to its corner's supply.
 
@@ -121,29 +126,29 @@ the reference at zero.
      - 4.35
      - 1.42
      - 1.52
-     - 9.49
+     - 10.50
      - 0.906
      - 0.915
    * - ss_cold
      - 4.02
      - 1.29
      - 1.45
-     - 8.70
+     - 9.56
      - 0.947
      - 0.955
    * - ff_hot
      - 4.64
      - 1.53
      - 1.57
-     - 10.11
+     - 11.21
      - 0.866
      - 0.875
 
 4. Step size
 ------------
 
-Bench linearity was run at tt with the maximum step of every run at 2.5 ps
-and at 1.25 ps. The two must agree within 0.5 degree.
+Bench linearity was run at tt with the maximum step of every run at 5 ps,
+as in CI, and at 2.5 ps. The two must agree within 0.5 degree.
 
 .. list-table::
    :header-rows: 1
@@ -151,14 +156,14 @@ and at 1.25 ps. The two must agree within 0.5 degree.
    * - Maximum step (ps)
      - Error over +-40 deg (deg)
      - Error over +-55 deg (deg)
+   * - 5
+     - 0.644242
+     - 1.74384
    * - 2.5
-     - 0.658146
-     - 1.71717
-   * - 1.25
-     - 0.65576
-     - 1.71396
+     - 0.644121
+     - 1.73681
 
-The two step sizes differ by 0.002 degree over +-40 degrees and by 0.003
+The two step sizes differ by 0.000 degree over +-40 degrees and by 0.007
 degree over +-55 degrees.
 
 5. Reference too weak to lock
@@ -170,12 +175,143 @@ lines in which it says why, are below.
 
 ::
 
+   code 0: not locked
    code 1: not locked
    code 2: not locked
-   code 3: not locked
    step_error_deg = nan
-   swing_min_vppd = 1.02726
-   swing_spread_db = 0.0245704
-   idd_ma = 9.44854
-   out_peak_v = 1.7235
+   swing_min_vppd = 0.982493
+   swing_spread_db = 0.046967
+   idd_ma = 10.7989
+   out_peak_v = 1.69076
+
+6. Netlist comparisons
+----------------------
+
+The leaves gq_ppf, gq_selector and gq_vco were redrawn as wired schematics
+at commit b01303d, before any device was resized. scripts/compare.tcl
+netlists each schematic as it was at commit d37d0be and as redrawn, and
+compares the two with Netgen and the kit's setup. It printed:
+
+::
+
+   gq_ppf       netlists match uniquely  devices  16 / 16   nets  11 / 11
+   gq_selector  netlists match uniquely  devices  47 / 47   nets  30 / 30
+   gq_vco       netlists match uniquely  devices   9 / 9    nets   7 / 7
+
+7. Corner crossings
+-------------------
+
+The shortest bench of each block was run once at the crossings of the
+specification's ranges, through benches/crossings.toml: startup for the
+oscillator, quadrant at 2.40 and 2.48 GHz for the filter, selector and
+output amplifier, and function (test mode at 2.44 GHz) for the injection,
+detector bias and whole circuit, and detector_offset for the detector. The
+crossings are ss_cold (ss, 1.62 V,
+-40 C, R and C high, a CI corner), ss_hot (ss, 1.62 V, 85 C, R and C high),
+ff_low_hot (ff, 1.62 V, 85 C, R and C low), ss_rc_low (ss, 1.62 V, -40 C, R
+and C low), ff_rc_high (ff, 1.98 V, 85 C, R and C high), and tt with iref at
+0.8 and 1.2 times 50 uA. Each figure is the worst of the run's band edges.
+
+The figures at each crossing are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Start-up (ns)
+     - Quadrant step (deg)
+     - Swing (Vppd)
+     - Flatness (dB)
+     - Selector peak (V)
+     - Locked codes
+     - Detector peak (V)
+   * - ss_cold
+     - 10.5
+     - 1.44
+     - 0.817
+     - 0.109
+     - 1.48
+     - 4
+     - 0.504
+   * - ss_hot
+     - 13.3
+     - 1.37
+     - 0.566
+     - 0.058
+     - 1.44
+     - 4
+     - 0.407
+   * - ff_low_hot
+     - 14.5
+     - 0.679
+     - 0.666
+     - 0.0522
+     - 1.55
+     - 4
+     - 0.303
+   * - ss_rc_low
+     - 9.81
+     - 2.26
+     - 0.897
+     - 0.0424
+     - 1.68
+     - 4
+     - 0.349
+   * - ff_rc_high
+     - 13
+     - 1.93
+     - 0.689
+     - 0.058
+     - 1.72
+     - 4
+     - 0.447
+   * - tt, iref 0.8
+     - 13.6
+     - 0.583
+     - 0.779
+     - 0.0608
+     - 1.74
+     - 4
+     - 0.381
+   * - tt, iref 1.2
+     - 9.81
+     - 1.75
+     - 1.23
+     - 0.0422
+     - 1.7
+     - 4
+     - 0.458
+
+The limits are those of the rows startup (200 ns), quadrant_step (4 deg),
+swing (0.5 Vppd), swing_flatness (1 dB), selector_stress (1.98 V) and
+function_corners (4 codes). The detector's peak comes from bench
+detector_offset, the least of its two mismatch samples; the plan asks for
+0.4 V at ss_cold.
+
+8. Quadrant mismatch at the extreme corners
+-------------------------------------------
+
+Bench quadmc was run with 30 mismatch samples at ss_cold and ff_hot, as CI
+runs it at tt. The sigma of each step is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 to 1 (deg)
+     - 1 to 2 (deg)
+     - 2 to 3 (deg)
+     - 3 to 0 (deg)
+   * - ss_cold
+     - 0.204
+     - 0.203
+     - 0.203
+     - 0.205
+   * - ff_hot
+     - 0.184
+     - 0.183
+     - 0.183
+     - 0.184
+
+The limit of each row is a sigma of 1.5 degrees.
 

@@ -6,6 +6,7 @@
 # --reuse writes the file from the runs already in build/records.
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+package require csv
 
 if {[llength $argv] ni {1 2} || [llength $argv] == 2 && [lindex $argv 1] ne "--reuse"} {
     puts stderr "usage: tclsh scripts/records.tcl CONFIG \[--reuse\]"
@@ -81,10 +82,11 @@ proc row_values {folder} {
     close $handle
     set found {}
     foreach line $lines {
-        if {![regexp {^(\w+),"([^"]*)",([^,]+),} $line -> row where value]} {
+        set fields [csv::split $line]
+        if {[llength $fields] < 3} {
             error "records: unread line '$line' in $path"
         }
-        lappend found [list $row $where $value]
+        lappend found [lrange $fields 0 2]
     }
     return $found
 }
