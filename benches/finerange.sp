@@ -5,6 +5,11 @@
 * ------------------------------------------------------------------------------
 
 .param fref=2.44e9
+
+* The last locked step sits at the lock edge, where the phase moves fastest
+* with the tank's frequency, which the step pulls: 5 ps (doc/records.rst,
+* section 4).
+.param tmax=5p
 .include lib/stand.inc
 
 ven       en_src     0  {vdd}

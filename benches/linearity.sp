@@ -1,11 +1,16 @@
-* linearity.sp   Fine phase against vctrl, seven settings over +-40 deg
+* linearity.sp   Fine phase against vctrl, seven settings over +-40 deg, then
+*                over +-55 deg for the stretch row (stretch=0 leaves it out)
 
 * ------------------------------------------------------------------------------
 * DUT and sources
 * ------------------------------------------------------------------------------
 
-.param fref=2.44e9 stretch=0
+.param fref=2.44e9 stretch=1
 .csparam stretch_on={stretch}
+
+* Phases against each other: 10 ps agrees with 5 ps within 0.15 degree
+* (doc/records.rst, section 4).
+.param tmax=10p
 .include lib/stand.inc
 
 ven       en_src     0  {vdd}
@@ -34,7 +39,7 @@ setplot
 .include lib/centre.inc
 
 if centred gt 0
-  * +-40 deg for the row, then +-55 deg for the stretch row where asked
+  * +-40 deg for the row, then +-55 deg for the stretch row
   while span le stretch_on
     setplot const
     let span_deg = 40 + 15*span

@@ -7,7 +7,9 @@
 .param fref=2.44e9
 .include ../netlist/coils.spice
 
-.param tmax=5p
+* Phases against each other: 10 ps gives the sigmas of 5 ps within 0.001
+* degree.
+.param tmax=10p
 .csparam tstep={tmax}
 
 vsup      vdd        0       {vdd}

@@ -5,6 +5,9 @@
 * ------------------------------------------------------------------------------
 
 .param fref=2.44e9 en_held=0 noise_sigma=0
+
+* Start-up growth of the tank from its noise: 5 ps, and the run is short.
+.param tmax=5p
 .include lib/stand.inc
 
 ven       en_src     0  pwl(0 {en_held*vdd} 1n {en_held*vdd} 1.1n {vdd})

@@ -5,6 +5,9 @@
 * ------------------------------------------------------------------------------
 
 .param fref=2.44e9
+
+* Free-running frequency, which the step pulls by (w h)^2/12: 5 ps.
+.param tmax=5p
 .include lib/stand.inc
 
 ven       en_src     0  {vdd}

@@ -1,6 +1,9 @@
 * vco_op.sp   Operating point of the oscillator group, vctrl at mid-range
 
 .param fref=2.44e9
+
+* operating point only; the stand needs a step
+.param tmax=5p
 .include lib/stand.inc
 
 ven       en_src     0  {vdd}

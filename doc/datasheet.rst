@@ -202,6 +202,27 @@ row is not run. Units are those of the limit.
      - 1.55
      - 1.87
      - quadrant
+   * - detector_offset
+     - sigma of 30 mismatch samples, tt, 2.44 GHz, over the peak
+     - at most 1 %
+     - -
+     - -
+     - -
+     - detector_offset
+   * - ppf_quadrature
+     - drawn filter alone, extracted, 2.40 and 2.48 GHz
+     - at most 2.0 deg
+     - -
+     - -
+     - -
+     - ppf_quadrature (gq_ppf.toml)
+   * - selector_step
+     - drawn selector alone, extracted, 2.40 and 2.48 GHz
+     - at most 1.0 deg
+     - -
+     - -
+     - -
+     - selector_step (gq_selector.toml)
 
 The rows of the real-number model (model_agreement) and of the test sequencer
 have no figure yet, because neither is built.

@@ -87,11 +87,14 @@ The findings are listed in the table below.
      - The trapezoidal rule pulls the tank by (w h)^2/12, 4 to 7 degrees of
        locked phase at 10 ps steps when the step differs between runs.
      - serious
-     - One maximum step in every phase run, centring included (the
-       parameter tmax of benches/lib/stand.inc): 2.5 ps in the first
-       circuit, 5 ps since the drawn blocks are simulated extracted (note
-       25), where the pull is 1.2 MHz and common to every run of a bench.
-     - Linearity at 5 and 2.5 ps, recorded (doc/records.rst).
+     - One maximum step in every run of a bench, centring included (the
+       parameter tmax that each deck gives): 2.5 ps in the first circuit,
+       5 ps since the drawn blocks are simulated extracted (note 25), and
+       since CI passed its bound on 2 cores 10 ps (a 4.8 MHz pull common to
+       every run) for the benches that compare phases, with tuning, finerange
+       and startup kept at 5 ps (note 26).
+     - Linearity at 10 and 5 ps and fine range at 10, 5 and 2.5 ps, recorded
+       (doc/records.rst, section 4).
    * - R8
      - Timed to 90 % of its own swing, an oscillator that never starts reads
        about 0 ns; a dead tank that follows the reference looks locked.
@@ -239,7 +242,7 @@ The findings are listed in the table below.
        off fast in normal mode (notes 20 and 21), with its dummy resized
        with it (D4). The aim is 0.8 degree and 0.6 Vppd at every corner and
        crossing. The mode change now reads at most 0.3 degree. The swing is
-       met at the three corners but reads 0.566 Vppd at ss, 1.62 V and 85 C
+       met at the three corners but reads 0.560 Vppd at ss, 1.62 V and 85 C
        and 2.48 GHz, short of the 0.6 Vppd aim, though inside the 0.5 Vppd of
        the specification.
      - mode_change and swing rows; corner crossings (doc/records.rst,

@@ -297,3 +297,24 @@ start-up bench now stops once the tank passes 0.7 Vppd, so a healthy
 oscillator costs 19 s in place of 5 minutes, while one that never starts still
 runs the whole 220 ns.
 
+
+26. CI past its bound on 2 cores
+--------------------------------
+
+A clean-clone CI run at commit a34f138 spent 198 CPU-minutes in the benches
+of signoff/geoquad.toml alone (readback 59, settling 32, finerange 29), which
+on a 2-core machine comes to about 100 minutes before the fault and the two
+drawn blocks, past the bound of 100. Since the benches compare phases taken
+in the same run, the step's pull of the tank (4.8 MHz at 10 ps) is common to
+what they compare, so those benches went to a 10 ps maximum step. In runs at tt of that
+commit with the step set from the command line, the quadrant step read 1.0472 and 1.0476 degrees at 10 and 5 ps, the readback
+error 2.94 and 2.91, the quadrant sigma 0.1943 at both, the linearity 0.6467
+and 0.6442, at about half the CPU time. The fine range did not follow: its
+last locked step sits at the lock edge, where the phase moves fastest with
+the tank's frequency, and it read 66.5 degrees at 10 ps against 65.3 at 5 ps
+(tt, 2.40 GHz). So finerange keeps 5 ps, as do tuning, whose figure is the
+frequency itself, and startup, which is short. Each deck now gives its own
+tmax beside the reason, and the records compare the steps (doc/records.rst,
+section 4). With the time won back, the linearity bench runs its +-55 degree
+staircase in CI too, so the stretch linearity row is measured at every corner
+(2.18 degrees at ss_cold in a single run before CI, against 7).

@@ -147,8 +147,8 @@ the reference at zero.
 4. Step size
 ------------
 
-Bench linearity was run at tt with the maximum step of every run at 5 ps,
-as in CI, and at 2.5 ps. The two must agree within 0.5 degree.
+Bench linearity was run at tt with the maximum step of every run at 10 ps,
+as in CI, and at 5 ps. The two must agree within 0.5 degree.
 
 .. list-table::
    :header-rows: 1
@@ -156,15 +156,39 @@ as in CI, and at 2.5 ps. The two must agree within 0.5 degree.
    * - Maximum step (ps)
      - Error over +-40 deg (deg)
      - Error over +-55 deg (deg)
+   * - 10
+     - 0.646732
+     - 1.7592
    * - 5
      - 0.644242
      - 1.74384
-   * - 2.5
-     - 0.644121
-     - 1.73681
 
-The two step sizes differ by 0.000 degree over +-40 degrees and by 0.007
+The two step sizes differ by 0.002 degree over +-40 degrees and by 0.015
 degree over +-55 degrees.
+
+Bench finerange, whose last locked step sits at the lock edge, was run at
+tt at 10 ps, at its CI step of 5 ps and at 2.5 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step (ps)
+     - Fine range at 2.40 GHz (deg)
+     - Fine range at 2.48 GHz (deg)
+   * - 10
+     - 66.5
+     - 71.8
+   * - 5
+     - 65.3
+     - 70.7
+   * - 2.5
+     - 65.2
+     - 70.1
+
+Between 10 and 5 ps the fine range differs by 1.16 degree at 2.40 GHz
+and by 1.16 degree at 2.48 GHz.
+Between 5 and 2.5 ps the fine range differs by 0.12 degree at 2.40 GHz
+and by 0.54 degree at 2.48 GHz.
 
 5. Reference too weak to lock
 -----------------------------
@@ -179,10 +203,10 @@ lines in which it says why, are below.
    code 1: not locked
    code 2: not locked
    step_error_deg = nan
-   swing_min_vppd = 0.982493
-   swing_spread_db = 0.046967
-   idd_ma = 10.7989
-   out_peak_v = 1.69076
+   swing_min_vppd = 0.977985
+   swing_spread_db = 0.0486403
+   idd_ma = 10.799
+   out_peak_v = 1.6852
 
 6. Netlist comparisons
 ----------------------
@@ -228,57 +252,57 @@ The figures at each crossing are given in the table below.
    * - ss_cold
      - 10.5
      - 1.44
-     - 0.817
-     - 0.109
+     - 0.807
+     - 0.133
      - 1.48
      - 4
      - 0.504
    * - ss_hot
      - 13.3
-     - 1.37
-     - 0.566
-     - 0.058
+     - 1.39
+     - 0.56
+     - 0.0682
      - 1.44
      - 4
      - 0.407
    * - ff_low_hot
      - 14.5
-     - 0.679
-     - 0.666
-     - 0.0522
+     - 0.704
+     - 0.674
+     - 0.0531
      - 1.55
      - 4
      - 0.303
    * - ss_rc_low
      - 9.81
-     - 2.26
-     - 0.897
-     - 0.0424
+     - 2.23
+     - 0.899
+     - 0.0469
      - 1.68
      - 4
      - 0.349
    * - ff_rc_high
      - 13
-     - 1.93
-     - 0.689
-     - 0.058
+     - 1.96
+     - 0.683
+     - 0.0593
      - 1.72
      - 4
      - 0.447
    * - tt, iref 0.8
      - 13.6
-     - 0.583
-     - 0.779
-     - 0.0608
-     - 1.74
+     - 0.578
+     - 0.774
+     - 0.0638
+     - 1.73
      - 4
      - 0.381
    * - tt, iref 1.2
      - 9.81
      - 1.75
-     - 1.23
-     - 0.0422
-     - 1.7
+     - 1.22
+     - 0.0466
+     - 1.69
      - 4
      - 0.458
 
@@ -304,7 +328,7 @@ runs it at tt. The sigma of each step is given in the table below.
      - 3 to 0 (deg)
    * - ss_cold
      - 0.204
-     - 0.203
+     - 0.202
      - 0.203
      - 0.205
    * - ff_hot

@@ -56,8 +56,11 @@ proc raw {folder bench corner} {
 set tuning   [simulate tuning tuning $corners]
 set varactor [simulate varactor varactor $corners]
 set op       [simulate vco_op vco_op $corners --schematic]
-set coarse   [simulate linearity_5 linearity {tt} --at stretch=1]
-set fine     [simulate linearity_2p5 linearity {tt} --at tmax=2.5e-12 --at stretch=1]
+set coarse   [simulate linearity_10 linearity {tt} --at stretch=1]
+set fine     [simulate linearity_5 linearity {tt} --at tmax=5e-12 --at stretch=1]
+set range_10  [simulate finerange_10 finerange {tt} --at tmax=10e-12]
+set range_5   [simulate finerange_5 finerange {tt}]
+set range_2p5 [simulate finerange_2p5 finerange {tt} --at tmax=2.5e-12]
 set weak     [simulate weak_reference quadrant {tt} --at fref=2.44e9 --at ref_open=0.005]
 set crossing_corners {ss_cold ss_hot ff_low_hot ss_rc_low ff_rc_high}
 set crossings [simulate_with benches/crossings.toml crossings {startup quadrant function detector_offset} $crossing_corners --samples 2]
@@ -259,11 +262,11 @@ table {Corner {PMOS source (mA)} {Each pair device (mA)} {Injection tail (mA)} {
 line "4. Step size"
 line "------------"
 line ""
-line "Bench linearity was run at tt with the maximum step of every run at 5 ps,"
-line "as in CI, and at 2.5 ps. The two must agree within 0.5 degree."
+line "Bench linearity was run at tt with the maximum step of every run at 10 ps,"
+line "as in CI, and at 5 ps. The two must agree within 0.5 degree."
 line ""
 set rows {}
-foreach {label folder} [list 5 $coarse 2.5 $fine] {
+foreach {label folder} [list 10 $coarse 5 $fine] {
     set found [dict create]
     foreach run [glob [file join $folder spec linearity tt* post.log]] {
         set handle [open $run]
@@ -281,6 +284,37 @@ lassign $rows coarse_row fine_row
 line [format "The two step sizes differ by %.3f degree over +-40 degrees and by %.3f" \
           [expr {abs([lindex $coarse_row 1] - [lindex $fine_row 1])}] [expr {abs([lindex $coarse_row 2] - [lindex $fine_row 2])}]]
 line "degree over +-55 degrees."
+line ""
+line "Bench finerange, whose last locked step sits at the lock edge, was run at"
+line "tt at 10 ps, at its CI step of 5 ps and at 2.5 ps."
+line ""
+set rows {}
+set ranges [dict create]
+foreach {label folder} [list 10 $range_10 5 $range_5 2.5 $range_2p5] {
+    set row [list $label]
+    foreach band {2400000000.0 2480000000.0} {
+        set found {}
+        foreach entry [row_values $folder] {
+            lassign $entry name where value
+            if {$name eq "fine_range" && [string match "tt fref=$band*" $where]} {
+                lappend found $value
+            }
+        }
+        if {[llength $found] != 1} {
+            error "records: expected one fine_range figure at tt and $band Hz in $folder, found [llength $found]"
+        }
+        dict set ranges $label $band [lindex $found 0]
+        lappend row [format %.3g [lindex $found 0]]
+    }
+    lappend rows $row
+}
+table {{Maximum step (ps)} {Fine range at 2.40 GHz (deg)} {Fine range at 2.48 GHz (deg)}} $rows
+foreach {wide narrow} {10 5 5 2.5} {
+    set lower [expr {abs([dict get $ranges $wide 2400000000.0] - [dict get $ranges $narrow 2400000000.0])}]
+    set upper [expr {abs([dict get $ranges $wide 2480000000.0] - [dict get $ranges $narrow 2480000000.0])}]
+    line [format "Between %s and %s ps the fine range differs by %.2f degree at 2.40 GHz" $wide $narrow $lower]
+    line [format "and by %.2f degree at 2.48 GHz." $upper]
+}
 line ""
 
 # weak reference

@@ -2,15 +2,15 @@
 * stand.inc   Whole-circuit test stand around geoquad
 * ------------------------------------------------------------------------------
 *
-* The deck gives fref and the sources of en, quad0, quad1 and tmode (nodes
-* en_src, quad0_src, quad1_src, tmode_src, each behind 1 kohm here).
+* The deck gives fref, its maximum step tmax and the sources of en, quad0,
+* quad1 and tmode (nodes en_src, quad0_src, quad1_src, tmode_src, each behind
+* 1 kohm here).
 
 .include ../../netlist/geoquad.spice
 
-* Every phase run takes one maximum step, since the trapezoidal rule pulls
-* the tank by (w h)^2/12 (1.2 MHz at 5 ps) and a step that differs between
-* runs moves the phase. Runs at 2.5 ps agree within 0.01 degree.
-.param tmax=5p
+* Every run of a deck takes its one maximum step, since the trapezoidal rule
+* pulls the tank by (w h)^2/12 (1.2 MHz at 5 ps, 4.8 MHz at 10 ps) and a step
+* that differs between runs moves the phase.
 .csparam tstep={tmax}
 
 * supply and bias; iref_scale moves the 50 uA bias for the corner crossings

@@ -165,8 +165,12 @@ share their control-section code in benches/lib:
 | stair.inc, toggle.inc | control staircases and logic schedules as PWL sources |
 | phasor.inc, window.inc | phase of the fundamental over whole periods of the reference |
 
-Every phase run, centring included, has one maximum step of 5 ps (the
-parameter tmax). Each deck prints raw lines, and scripts/post.tcl turns them
+Every run of a bench, centring included, has the one maximum step that its
+deck gives as the parameter tmax: 10 ps for the benches that compare phases
+(function, function_tt, linearity, quadrant, quadmc, settling, readback,
+detector_offset), 5 ps for those whose figure follows the tank's absolute
+frequency, which the step pulls (tuning, finerange), and for startup. The
+records compare the two steps (doc/records.rst, section 4). Each deck prints raw lines, and scripts/post.tcl turns them
 into figures: phases are wrapped to (-180, 180], the code step is taken as +90
 degrees, errors are printed as magnitudes, and a run that did not centre or
 lock prints nan, which fails its row. The measurement code has its own tests
