@@ -46,11 +46,15 @@ code quad1 quad0 = 00, 01, 10, 11 steps the LO by +90 degrees a code.
 4. Characteristics
 ------------------
 
-The characteristics below are the rows of the specification and the
-project's own rows (mode_change, selector_stress), each with its worst figure
-at each corner. They come from the schematic, from `signoff run
-signoff/geoquad.toml` in CI on commit ccfaa13; a dash is a corner at which the
-row is not run. Units are those of the limit.
+The characteristics below are the rows of the specification, the project's
+own rows (mode_change, detector_offset, selector_stress) and the rows of the
+drawn blocks (ppf_quadrature, selector_step), each with its worst figure at
+each corner, from `signoff run` in CI on a clean clone of commit 19a262e. In
+the whole-circuit benches the polyphase filter and the selector are simulated
+from their extracted layouts (capacitance only) and every other block from its
+schematic; ppf_quadrature and selector_step come from the extracted block
+alone (signoff/gq_ppf.toml, signoff/gq_selector.toml). A dash is a corner at
+which the row is not run. Units are those of the limit.
 
 .. list-table::
    :header-rows: 1
@@ -79,149 +83,149 @@ row is not run. Units are those of the limit.
    * - startup
      - 2.44 GHz reference at zero, en rising
      - at most 200 ns
-     - 10.8
-     - 10.3
-     - 15
+     - 11.1
+     - 10.5
+     - 12.3
      - startup
    * - fine_range
      - 2.40 and 2.48 GHz, each side of centre
      - at least 50 deg
-     - 70.7
-     - 72
-     - 53.4
+     - 65.3
+     - 57.8
+     - 62
      - finerange
    * - linearity
      - 2.44 GHz, seven settings over +-40 deg
      - at most 5 deg
-     - 0.658
-     - 0.747
-     - 0.716
+     - 0.647
+     - 0.743
+     - 0.622
      - linearity
    * - quadrant_step
      - 2.40 and 2.48 GHz, centre
      - at most 4 deg
-     - 0.0675
-     - 3.38
-     - 1.65
+     - 1.11
+     - 1.44
+     - 0.498
      - quadrant
    * - quadrant_sigma_01
      - 30 mismatch samples, tt
      - at most 1.5 deg
-     - 0.19
+     - 0.194
      - -
      - -
      - quadmc
    * - quadrant_sigma_12
      - 30 mismatch samples, tt
      - at most 1.5 deg
-     - 0.189
+     - 0.194
      - -
      - -
      - quadmc
    * - quadrant_sigma_23
      - 30 mismatch samples, tt
      - at most 1.5 deg
-     - 0.19
+     - 0.194
      - -
      - -
      - quadmc
    * - quadrant_sigma_30
      - 30 mismatch samples, tt
      - at most 1.5 deg
-     - 0.191
+     - 0.195
      - -
      - -
      - quadmc
    * - swing
      - 100 fF per side, four codes
      - at least 0.5 Vppd
-     - 1.06
-     - 0.826
-     - 0.633
+     - 1.01
+     - 0.807
+     - 0.855
      - quadrant
    * - swing_flatness
      - four codes
      - at most 1 dB
-     - 0.0307
-     - 0.0582
-     - 0.0391
+     - 0.0547
+     - 0.133
+     - 0.0495
      - quadrant
    * - settling_code
      - 50 ns after a code step
      - at most 2 deg
-     - 0.00557
-     - 0.00329
-     - 0.00173
+     - 0.0105
+     - 0.00672
+     - 0.0227
      - settling
    * - settling_control
      - 50 ns after vctrl from -40 to +40 deg
      - at most 2 deg
-     - 0.00738
-     - 0.0175
-     - 0.0109
+     - 0.0261
+     - 0.00816
+     - 0.00945
      - settling
    * - readback
      - centre and fine phases of +-45 deg
      - at most 6 deg
-     - 3.68
-     - 4.61
-     - 3.12
+     - 2.94
+     - 3.2
+     - 2.83
      - readback
    * - supply_current
      - tt, locked, test mode off
      - at most 15 mA
-     - 9.39
+     - 10.8
      - -
      - -
      - quadrant
    * - fine_range_stretch
      - as fine_range (stretch)
      - at least 55 deg
-     - 70.7
-     - 72
-     - 53.4
+     - 65.3
+     - 57.8
+     - 62
      - finerange
    * - linearity_stretch
      - +-55 deg (stretch)
      - at most 7 deg
-     - -
-     - -
-     - -
+     - 1.76
+     - 2.18
+     - 1.96
      - linearity
    * - mode_change
      - same code and vctrl, both modes
      - at most 1 deg
-     - 0.684
-     - 0.923
-     - 0.99
+     - 0.179
+     - 0.212
+     - 0.251
      - readback
    * - selector_stress
      - highest out_p, out_n
      - at most 1.98 V
-     - 1.75
-     - 1.55
-     - 1.87
+     - 1.71
+     - 1.48
+     - 1.93
      - quadrant
    * - detector_offset
      - sigma of 30 mismatch samples, tt, 2.44 GHz, over the peak
      - at most 1 %
-     - -
+     - 0.678
      - -
      - -
      - detector_offset
    * - ppf_quadrature
      - drawn filter alone, extracted, 2.40 and 2.48 GHz
      - at most 2.0 deg
-     - -
-     - -
-     - -
+     - 1.29
+     - 1.26
+     - 0.251
      - ppf_quadrature (gq_ppf.toml)
    * - selector_step
      - drawn selector alone, extracted, 2.40 and 2.48 GHz
      - at most 1.0 deg
-     - -
-     - -
-     - -
+     - 0.496
+     - 0.419
+     - 0.528
      - selector_step (gq_selector.toml)
 
 The rows of the real-number model (model_agreement) and of the test sequencer
@@ -277,5 +281,10 @@ signoff/pending.
   readings from their own sources.
 - The real-number model is not built, so the model agreement row has no
   figure.
-- The stretch linearity over +-55 degrees is recorded by make records only
-  (doc/records.rst), not run in CI.
+- Only the polyphase filter and the selector are drawn. The bias, VCO,
+  injection, output amplifier and detector are simulated from their
+  schematics, with estimated loads for their wires.
+- At the crossing ss, 1.62 V and 85 C the LO swing reads 0.560 Vppd at 2.48
+  GHz (doc/records.rst, section 7, schematic with the extracted filter and
+  selector): inside the 0.5 Vppd of the specification, short of the design's
+  own 0.6 Vppd aim.

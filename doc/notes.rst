@@ -93,7 +93,7 @@ steps shrink towards the lock edge (20, 38, 52, 62, 69, 75, 80 and 85 MHz). The
 same corner then read 88 degrees.
 
 10. Readback probe disturbed by its own code schedule
-----------------------------------------------------
+-----------------------------------------------------
 
 The readback bench's code and tmode sources ran their schedule in every
 transient, so during the span search the code stepped under the probe and the
@@ -146,7 +146,7 @@ which takes the place of the 1.45 kohm damping resistor, now removed, and the
 selector's input pairs went from W 40 to W 20 to halve their load.
 
 15. Tank common-mode second harmonic through the switched selector
------------------------------------------------------------------
+------------------------------------------------------------------
 
 With the low-impedance filter the whole circuit read 5.5 degrees of quadrant
 step at ss_cold and 2.40 GHz, although the filter's I and Q outputs were 89.8

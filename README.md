@@ -70,52 +70,64 @@ The ports of `geoquad` are listed below. Logic levels are 0 and VDD.
 
 ## 3. Results
 
-The table below gives each row's worst figure at each corner, from
-`signoff run signoff/geoquad.toml` in CI (.ci/run on a clean clone of commit
-ccfaa13, on this 8-core machine). Every figure comes from the schematic: no
-block is drawn yet, so none comes from an extracted layout. The corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V,
-85 C, R and C low). Rows with a band-edge condition ran at 2.40 and 2.48 GHz,
-linearity at 2.44 GHz, and the quadrant sigma rows from 30 mismatch samples at
-tt. The table was printed by `tclsh scripts/table.tcl` from that run's folder.
+The table below gives each row's worst figure at each corner, from `signoff
+run` in CI (.ci/run on a clean clone of commit 19a262e with an empty HOME, on
+this 8-core machine): the rows of signoff/geoquad.toml, and the rows of the
+drawn blocks from signoff/gq_ppf.toml and signoff/gq_selector.toml. In the
+benches of geoquad.toml the polyphase filter and the selector are simulated
+from the netlists that signoff extracts from their layouts (capacitance only),
+and the bias, VCO, injection, output amplifier and detector from their
+schematics; signoff calls these figures 'on the schematic', since not every
+block is drawn. ppf_quadrature and selector_step are simulated on the
+extracted block alone. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low). Rows with a
+band-edge condition ran at 2.40 and 2.48 GHz, linearity at 2.44 GHz, and the
+quadrant sigma rows and detector_offset from 30 mismatch samples at tt. The
+table was printed by `tclsh scripts/table.tcl` from each run's folder.
 
-The run ended SIGNOFF OPEN: every transistor row is met on the schematic, and
+The run ended SIGNOFF OPEN on geoquad.toml and SIGNOFF PASS on gq_ppf.toml and
+gq_selector.toml. Every transistor row is met, both stretch rows included, and
 the six rows of the model and the sequencer, which are not built yet, stand in
-signoff/pending with the other open items. The tightest rows are mode_change
-(0.99 degree at ff_hot against 1) and quadrant_step (3.38 degrees at ss_cold
-and 2.48 GHz against 4). The stretch fine range misses 55 degrees at ff_hot and
-2.48 GHz (53.4), and the stretch linearity over +-55 degrees is run by
-`make records` only (doc/records.rst), to keep CI within its time.
+signoff/pending with the other open items. The rows nearest their limits are
+fine_range_stretch (57.8 degrees at ss_cold and 2.40 GHz against 55),
+selector_stress (1.93 V at ff_hot against 1.98) and readback (3.2 degrees at
+ss_cold against 6). Outside CI, at the corner crossings that the
+specification's ranges allow, the quadrant step reads at most 2.23 degrees (ss
+with R and C low) and the swing at least 0.560 Vppd (ss, 1.62 V, 85 C, 2.48
+GHz), both met (doc/records.rst, section 7, schematic with the extracted filter
+and selector).
 
 | Row | Bench | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | function_typical | function_tt | at least 12 | states | 12 | - | - | met on the schematic |
 | function_corners | function | at least 4 | codes | 4 | 4 | 4 | met on the schematic |
-| startup | startup | at most 200 | ns | 10.8 | 10.3 | 15 | met on the schematic |
-| fine_range | finerange | at least 50 | deg | 70.7 | 72 | 53.4 | met on the schematic |
-| linearity | linearity | at most 5 | deg | 0.658 | 0.747 | 0.716 | met on the schematic |
-| quadrant_step | quadrant | at most 4 | deg | 0.0675 | 3.38 | 1.65 | met on the schematic |
-| quadrant_sigma_01 | quadmc | at most 1.5 | deg | 0.19 | - | - | met on the schematic |
-| quadrant_sigma_12 | quadmc | at most 1.5 | deg | 0.189 | - | - | met on the schematic |
-| quadrant_sigma_23 | quadmc | at most 1.5 | deg | 0.19 | - | - | met on the schematic |
-| quadrant_sigma_30 | quadmc | at most 1.5 | deg | 0.191 | - | - | met on the schematic |
-| swing | quadrant | at least 0.5 | Vppd | 1.06 | 0.826 | 0.633 | met on the schematic |
-| swing_flatness | quadrant | at most 1 | dB | 0.0307 | 0.0582 | 0.0391 | met on the schematic |
-| settling_code | settling | at most 2 | deg | 0.00557 | 0.00329 | 0.00173 | met on the schematic |
-| settling_control | settling | at most 2 | deg | 0.00738 | 0.0175 | 0.0109 | met on the schematic |
-| readback | readback | at most 6 | deg | 3.68 | 4.61 | 3.12 | met on the schematic |
-| supply_current | quadrant | at most 15 | mA | 9.39 | - | - | met on the schematic |
-| fine_range_stretch | finerange | at least 55 | deg | 70.7 | 72 | 53.4 | missed on the schematic (stretch) |
-| linearity_stretch | linearity | at most 7 | deg | - | - | - | not measured (stretch) |
+| startup | startup | at most 200 | ns | 11.1 | 10.5 | 12.3 | met on the schematic |
+| fine_range | finerange | at least 50 | deg | 65.3 | 57.8 | 62 | met on the schematic |
+| linearity | linearity | at most 5 | deg | 0.647 | 0.743 | 0.622 | met on the schematic |
+| quadrant_step | quadrant | at most 4 | deg | 1.11 | 1.44 | 0.498 | met on the schematic |
+| quadrant_sigma_01 | quadmc | at most 1.5 | deg | 0.194 | - | - | met on the schematic |
+| quadrant_sigma_12 | quadmc | at most 1.5 | deg | 0.194 | - | - | met on the schematic |
+| quadrant_sigma_23 | quadmc | at most 1.5 | deg | 0.194 | - | - | met on the schematic |
+| quadrant_sigma_30 | quadmc | at most 1.5 | deg | 0.195 | - | - | met on the schematic |
+| swing | quadrant | at least 0.5 | Vppd | 1.01 | 0.807 | 0.855 | met on the schematic |
+| swing_flatness | quadrant | at most 1 | dB | 0.0547 | 0.133 | 0.0495 | met on the schematic |
+| settling_code | settling | at most 2 | deg | 0.0105 | 0.00672 | 0.0227 | met on the schematic |
+| settling_control | settling | at most 2 | deg | 0.0261 | 0.00816 | 0.00945 | met on the schematic |
+| readback | readback | at most 6 | deg | 2.94 | 3.2 | 2.83 | met on the schematic |
+| supply_current | quadrant | at most 15 | mA | 10.8 | - | - | met on the schematic |
+| fine_range_stretch | finerange | at least 55 | deg | 65.3 | 57.8 | 62 | met on the schematic (stretch) |
+| linearity_stretch | linearity | at most 7 | deg | 1.76 | 2.18 | 1.96 | met on the schematic (stretch) |
 | model_agreement | model | at most 3 | deg | - | - | - | not measured |
 | sequencer_bench | sequencer | at most 0 | failures | - | - | - | not measured |
 | sequencer_reset | sequencer | at most 0 | outputs | - | - | - | not measured |
 | sequencer_setup_slack | flow | at least 0 | ns | - | - | - | not measured |
 | sequencer_hold_slack | flow | at least 0 | ns | - | - | - | not measured |
 | sequencer_violations | flow | at most 0 | violations | - | - | - | not measured |
-| mode_change | readback | at most 1 | deg | 0.684 | 0.923 | 0.99 | met on the schematic |
-| selector_stress | quadrant | at most 1.98 | V | 1.75 | 1.55 | 1.87 | met on the schematic |
-
+| mode_change | readback | at most 1 | deg | 0.179 | 0.212 | 0.251 | met on the schematic |
+| detector_offset | detector_offset | at most 1 | % | 0.678 | - | - | met on the schematic |
+| selector_stress | quadrant | at most 1.98 | V | 1.71 | 1.48 | 1.93 | met on the schematic |
+| ppf_quadrature | ppf_quadrature | at most 2.0 | deg | 1.29 | 1.26 | 0.251 | met on the extracted layout |
+| selector_step | selector_step | at most 1.0 | deg | 0.496 | 0.419 | 0.528 | met on the extracted layout |
 
 ## 4. Use
 
@@ -200,27 +212,29 @@ ppf_long_route (tests/faults/ppf_long_route.patch) drops the parentheses of
 the formula that pads one filter output's route, so i_p runs 135 um in place
 of 59 um; it passes DRC and LVS and must fail the ppf_quadrature row.
 
-The CI time was measured on this machine with .ci/run on clean clones with an
-empty HOME, twice: 22 minutes on 8 cores with 146 minutes of CPU (commit
-ccfaa13), and 26 minutes with 172 minutes of CPU (commit f19ee62, the same
-figures). Every ngspice run takes one thread, so on 2 cores the same run needs
-about 75 to 90 minutes, inside the 100 minutes allowed but with little to
-spare. The simulation time of each bench in the second run is listed below
-(from each run's deck and log times). The fault entry weak_pair reran the
-startup row at every corner in another 87 seconds.
+The CI time was measured on this machine with .ci/run on a clean clone of
+commit 19a262e with an empty HOME: 21 minutes on 8 cores (1273 seconds from
+start to end). Its benches took 136 CPU-minutes in signoff/geoquad.toml, and
+2.1 in the two drawn blocks' configurations; the fault entry weak_pair reran
+the startup row at every corner in another 145 seconds. Every ngspice run takes
+one thread, so on 2 cores the same run would need about 75 minutes by this
+CPU time, inside the 100 allowed; it was not timed on 2 cores. The simulation time of each bench of geoquad.toml in that run is
+listed below (from each run's deck and log times, printed by `tclsh
+scripts/cputime.tcl`).
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| finerange | 6 | 28.6 |
-| function | 3 | 9.9 |
-| function_tt | 1 | 8.8 |
-| linearity | 3 | 13.7 |
-| quadmc | 60 | 8.2 |
-| quadrant | 6 | 15.6 |
-| readback | 6 | 48.0 |
-| settling | 6 | 28.9 |
-| startup | 3 | 7.3 |
-| all | | 169.0 |
+| detector_offset | 30 | 7.9 |
+| finerange | 6 | 32.5 |
+| function | 3 | 5.8 |
+| function_tt | 1 | 5.1 |
+| linearity | 3 | 16.4 |
+| quadmc | 60 | 8.0 |
+| quadrant | 6 | 10.5 |
+| readback | 6 | 32.4 |
+| settling | 6 | 16.8 |
+| startup | 3 | 0.6 |
+| all | | 135.9 |
 
 ## 6. Files
 
