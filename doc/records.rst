@@ -229,12 +229,12 @@ The shortest bench of each block was run once at the crossings of the
 specification's ranges, through benches/crossings.toml: startup for the
 oscillator, quadrant at 2.40 and 2.48 GHz for the filter, selector and
 output amplifier, and function (test mode at 2.44 GHz) for the injection,
-detector bias and whole circuit, and detector_offset for the detector. The
-crossings are ss_cold (ss, 1.62 V,
--40 C, R and C high, a CI corner), ss_hot (ss, 1.62 V, 85 C, R and C high),
-ff_low_hot (ff, 1.62 V, 85 C, R and C low), ss_rc_low (ss, 1.62 V, -40 C, R
-and C low), ff_rc_high (ff, 1.98 V, 85 C, R and C high), and tt with iref at
-0.8 and 1.2 times 50 uA. Each figure is the worst of the run's band edges.
+detector bias and whole circuit, and detector_offset for the detector.
+The crossings are ss_cold (ss, 1.62 V, -40 C, R and C high, a CI corner),
+ss_hot (ss, 1.62 V, 85 C, R and C high), ff_low_hot (ff, 1.62 V, 85 C, R
+and C low), ss_rc_low (ss, 1.62 V, -40 C, R and C low), ff_rc_high (ff,
+1.98 V, 85 C, R and C high), and tt with iref at 0.8 and 1.2 times 50 uA.
+Each figure is the worst of the run's band edges.
 
 The figures at each crossing are given in the table below.
 
