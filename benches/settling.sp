@@ -7,7 +7,7 @@
 .param fref=2.44e9
 
 * Phases against each other: 10 ps agrees with 5 ps within 0.15 degree
-* (doc/records.rst, section 4).
+* (doc/notes.rst, note 26; doc/records.rst, section 4).
 .param tmax=10p
 .include lib/stand.inc
 
