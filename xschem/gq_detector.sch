@@ -6,27 +6,218 @@ S {}
 E {}
 T {------------------------------------------------------------
 gq_detector.sch   Test-mode Gilbert-cell phase detector
-------------------------------------------------------------} 0 -500 0 0 0.4 0.4 {}
-C {iopin.sym} 0 -300 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 0 -270 0 0 {name=p2 lab=vss}
-C {ipin.sym} 0 -240 0 0 {name=p3 lab=ref_in}
-C {ipin.sym} 0 -210 0 0 {name=p4 lab=lo_p}
-C {ipin.sym} 0 -180 0 0 {name=p5 lab=lo_n}
-C {ipin.sym} 0 -150 0 0 {name=p6 lab=ib_det}
-C {ipin.sym} 0 -120 0 0 {name=p7 lab=ib_dum}
-C {opin.sym} 0 -90 0 0 {name=p8 lab=pd_p}
-C {opin.sym} 0 -60 0 0 {name=p9 lab=pd_n}
-T {tail bias} 300 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 400 -200 0 0 {name=Rshift
+------------------------------------------------------------} 200 -720 0 0 0.3 0.3 {}
+T {loads} 560 -600 0 0 0.4 0.4 {}
+T {loads} 1740 -600 0 0 0.4 0.4 {}
+T {output filter} 0 -340 0 0 0.4 0.4 {}
+T {output filter} 2020 -340 0 0 0.4 0.4 {}
+T {switching quad} 1140 -120 0 0 0.4 0.4 {}
+T {lower pair} 1120 140 0 0 0.4 0.4 {}
+T {reference input} 440 100 0 0 0.4 0.4 {}
+T {tail bias} 960 700 0 0 0.4 0.4 {}
+T {switched dummy} 2660 -600 0 0 0.4 0.4 {}
+T {two legs of L 65.3 drawn apart,
+1.9 k, 0.08 % matching, 0.75 V drop} 520 -480 0 0 0.2 0.2 {}
+T {two legs of L 65.3 drawn apart,
+1.9 k, 0.08 % matching, 0.75 V drop} 1760 -480 0 0 0.2 0.2 {}
+T {12 x 12, 0.3 pF,
+first pole on the 2f ripple} 400 -100 0 0 0.2 0.2 {}
+T {L 4.8, 1.4 k, keeps 5 ns
+with the larger loads} 200 -300 0 0 0.2 0.2 {}
+T {22 x 22, 1 pF, 5 ns with the
+loads and 0.5 pF tester} 40 -100 0 0 0.2 0.2 {}
+T {12 x 12, 0.3 pF,
+first pole on the 2f ripple} 1900 -40 0 0 0.2 0.2 {}
+T {L 4.8, 1.4 k, keeps 5 ns
+with the larger loads} 2080 -260 0 0 0.2 0.2 {}
+T {22 x 22, 1 pF, 5 ns with the
+loads and 0.5 pF tester} 2200 -40 0 0 0.2 0.2 {}
+T {W 20 L 0.25 in all four,
+1.85 mV sigma VT, switches
+0.4 mA on 1 Vppd} 1140 -80 0 0 0.2 0.2 {}
+T {W 32, 0.4 mA each, gm 5 mS,
+cubic term 0.6 % of the reading} 1000 240 0 0 0.2 0.2 {}
+T {W 32, matches Mref_p} 1360 240 0 0 0.2 0.2 {}
+T {22 x 22, 1 pF,
+5 % loss into the pair} 440 240 0 0 0.2 0.2 {}
+T {L 4.6, 4.9 k, settles 5 ns
+after enable, corner 32 MHz} 560 400 0 0 0.2 0.2 {}
+T {22 x 22, 1 pF grounds
+the other gate} 1900 270 0 0 0.2 0.2 {}
+T {L 4.6, matches Rbias_p} 1740 370 0 0 0.2 0.2 {}
+T {L 6, 1.6 k, 0.32 V of tail
+headroom above the diode} 990 360 0 0 0.2 0.2 {}
+T {W 32 L 0.5, 200 uA at
+about 0.15 V overdrive} 700 580 0 0 0.2 0.2 {}
+T {20 x 20, 0.8 pF keeps the
+reference off the tail} 1020 620 0 0 0.2 0.2 {}
+T {W 140, 4.4 times the diode,
+0.8 mA at 0.24 V VDS} 1260 580 0 0 0.2 0.2 {}
+T {W 20 L 0.25 in all four,
+the size and current of the quad} 2740 -100 0 0 0.2 0.2 {}
+T {W 8 L 0.5, 50 uA at the
+current density of Mdiode} 2680 360 0 0 0.2 0.2 {}
+T {W 176, 1.1 mA, also offsets the
+load of the lower pair on ref_in} 3140 360 0 0 0.2 0.2 {}
+N 0 -500 500 -500 {lab=vdd}
+N 500 -500 740 -500 {lab=vdd}
+N 740 -500 1740 -500 {lab=vdd}
+N 1740 -500 1980 -500 {lab=vdd}
+N 1980 -500 2720 -500 {lab=vdd}
+N 2720 -500 3000 -500 {lab=vdd}
+N 3000 -500 3280 -500 {lab=vdd}
+N 3280 -500 3560 -500 {lab=vdd}
+N 0 660 860 660 {lab=vss}
+N 860 660 1000 660 {lab=vss}
+N 1000 660 1240 660 {lab=vss}
+N 1240 660 1880 660 {lab=vss}
+N 1880 660 2880 660 {lab=vss}
+N 2880 660 3120 660 {lab=vss}
+N 500 -500 500 -430 {lab=vdd}
+N 480 -400 440 -400 {lab=vss}
+N 740 -500 740 -430 {lab=vdd}
+N 720 -400 680 -400 {lab=vss}
+N 1740 -500 1740 -430 {lab=vdd}
+N 1720 -400 1680 -400 {lab=vss}
+N 1980 -500 1980 -430 {lab=vdd}
+N 1960 -400 1920 -400 {lab=vss}
+N 500 -370 500 -320 {lab=out_p}
+N 500 -320 620 -320 {lab=out_p}
+N 620 -320 740 -320 {lab=out_p}
+N 740 -320 740 -370 {lab=out_p}
+N 620 -320 620 -220 {lab=out_p}
+N 1740 -370 1740 -320 {lab=out_n}
+N 1740 -320 1860 -320 {lab=out_n}
+N 1860 -320 1980 -320 {lab=out_n}
+N 1980 -320 1980 -370 {lab=out_n}
+N 1860 -320 1860 -160 {lab=out_n}
+N 290 -220 420 -220 {lab=out_p}
+N 420 -220 620 -220 {lab=out_p}
+N 620 -220 720 -220 {lab=out_p}
+N 720 -220 820 -220 {lab=out_p}
+N 820 -220 1660 -220 {lab=out_p}
+N 230 -220 100 -220 {lab=pd_p}
+N 100 -220 0 -220 {lab=pd_p}
+N 100 -160 100 -130 {lab=vss}
+N 420 -160 420 -130 {lab=vss}
+N 260 -200 260 -130 {lab=vss}
+N 1100 -160 1240 -160 {lab=out_n}
+N 1240 -160 1380 -160 {lab=out_n}
+N 1380 -160 1860 -160 {lab=out_n}
+N 1860 -160 1960 -160 {lab=out_n}
+N 1960 -160 2090 -160 {lab=out_n}
+N 2150 -160 2240 -160 {lab=pd_n}
+N 2240 -160 2360 -160 {lab=pd_n}
+N 1960 -100 1960 -70 {lab=vss}
+N 2240 -100 2240 -70 {lab=vss}
+N 2120 -140 2120 -70 {lab=vss}
+N 740 0 780 0 {lab=lo_p}
+N 1020 0 1060 0 {lab=lo_n}
+N 1300 0 1340 0 {lab=lo_p}
+N 1580 0 1620 0 {lab=lo_n}
+N 820 0 860 0 {lab=vss}
+N 1100 0 1140 0 {lab=vss}
+N 1380 0 1420 0 {lab=vss}
+N 1660 0 1700 0 {lab=vss}
+N 820 -220 820 -30 {lab=out_p}
+N 1660 -220 1660 -30 {lab=out_p}
+N 1100 -160 1100 -30 {lab=out_n}
+N 1380 -160 1380 -30 {lab=out_n}
+N 820 30 820 80 {lab=source_a}
+N 820 80 960 80 {lab=source_a}
+N 960 80 1100 80 {lab=source_a}
+N 1100 80 1100 30 {lab=source_a}
+N 960 80 960 120 {lab=source_a}
+N 960 120 960 170 {lab=source_a}
+N 1380 30 1380 80 {lab=source_b}
+N 1380 80 1520 80 {lab=source_b}
+N 1520 80 1660 80 {lab=source_b}
+N 1660 80 1660 30 {lab=source_b}
+N 1520 80 1520 120 {lab=source_b}
+N 1520 120 1520 170 {lab=source_b}
+N 960 200 1000 200 {lab=vss}
+N 1520 200 1480 200 {lab=vss}
+N 960 230 960 280 {lab=tail_det}
+N 960 280 1240 280 {lab=tail_det}
+N 1240 280 1520 280 {lab=tail_det}
+N 1520 280 1520 230 {lab=tail_det}
+N 1240 280 1240 380 {lab=tail_det}
+N 1240 380 1240 490 {lab=tail_det}
+N 480 200 570 200 {lab=ref_in}
+N 630 200 760 200 {lab=ref_gate_p}
+N 760 200 920 200 {lab=ref_gate_p}
+N 760 260 760 350 {lab=ib_det}
+N 780 230 820 230 {lab=vss}
+N 1560 200 1720 200 {lab=ref_gate_n}
+N 1720 200 1880 200 {lab=ref_gate_n}
+N 1720 260 1720 350 {lab=ib_det}
+N 1720 350 1660 350 {lab=ib_det}
+N 1740 230 1780 230 {lab=vss}
+N 1880 260 1880 660 {lab=vss}
+N 480 350 760 350 {lab=ib_det}
+N 760 350 860 350 {lab=ib_det}
+N 860 350 860 370 {lab=ib_det}
+N 840 400 800 400 {lab=vss}
+N 860 430 860 460 {lab=mirror_det}
+N 860 460 860 490 {lab=mirror_det}
+N 860 460 900 460 {lab=mirror_det}
+N 900 460 940 460 {lab=mirror_det}
+N 940 460 940 520 {lab=mirror_det}
+N 900 520 940 520 {lab=mirror_det}
+N 940 520 1000 520 {lab=mirror_det}
+N 1000 520 1200 520 {lab=mirror_det}
+N 1000 580 1000 660 {lab=vss}
+N 860 520 860 550 {lab=vss}
+N 860 550 860 660 {lab=vss}
+N 1240 520 1240 550 {lab=vss}
+N 1240 550 1240 660 {lab=vss}
+N 2720 -500 2720 -30 {lab=vdd}
+N 2720 0 2760 0 {lab=vss}
+N 3000 -500 3000 -30 {lab=vdd}
+N 3000 0 3040 0 {lab=vss}
+N 3280 -500 3280 -30 {lab=vdd}
+N 3280 0 3320 0 {lab=vss}
+N 3560 -500 3560 -30 {lab=vdd}
+N 3560 0 3600 0 {lab=vss}
+N 2640 0 2680 0 {lab=lo_p}
+N 2920 0 2960 0 {lab=lo_n}
+N 3200 0 3240 0 {lab=lo_p}
+N 3480 0 3520 0 {lab=lo_n}
+N 2720 30 2720 80 {lab=tail_dummy}
+N 2720 80 3000 80 {lab=tail_dummy}
+N 3000 80 3120 80 {lab=tail_dummy}
+N 3120 80 3280 80 {lab=tail_dummy}
+N 3280 80 3560 80 {lab=tail_dummy}
+N 3560 80 3560 30 {lab=tail_dummy}
+N 3000 30 3000 80 {lab=tail_dummy}
+N 3280 30 3280 80 {lab=tail_dummy}
+N 3120 80 3120 160 {lab=tail_dummy}
+N 3120 160 3120 270 {lab=tail_dummy}
+N 2800 240 2880 240 {lab=ib_dum}
+N 2880 240 3000 240 {lab=ib_dum}
+N 3000 240 3000 300 {lab=ib_dum}
+N 2880 270 2880 240 {lab=ib_dum}
+N 2920 300 3000 300 {lab=ib_dum}
+N 3000 300 3080 300 {lab=ib_dum}
+N 2880 300 2880 330 {lab=vss}
+N 2880 330 2880 660 {lab=vss}
+N 3120 300 3120 330 {lab=vss}
+N 3120 330 3120 660 {lab=vss}
+C {iopin.sym} 0 -500 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 0 660 0 1 {name=p2 lab=vss}
+C {ipin.sym} 480 200 0 0 {name=p3 lab=ref_in}
+C {ipin.sym} 740 0 0 0 {name=p4 lab=lo_p}
+C {ipin.sym} 1020 0 0 0 {name=p5 lab=lo_n}
+C {ipin.sym} 480 350 0 0 {name=p6 lab=ib_det}
+C {ipin.sym} 2800 240 0 0 {name=p7 lab=ib_dum}
+C {opin.sym} 0 -220 0 1 {name=p8 lab=pd_p}
+C {opin.sym} 2360 -160 0 0 {name=p9 lab=pd_n}
+C {sky130_fd_pr/res_high_po_1p41.sym} 860 400 0 0 {name=Rshift
 L=6
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 400 -230 0 0 {name=l1 sig_type=std_logic lab=ib_det}
-C {lab_pin.sym} 400 -170 0 0 {name=l2 sig_type=std_logic lab=mirror_det}
-C {lab_pin.sym} 380 -200 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {L 6: 1.6 k, 0.32 V of tail headroom above the diode} 430 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mdiode
+C {sky130_fd_pr/nfet_01v8.sym} 880 520 0 1 {name=Mdiode
 W=32
 L=0.5
 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -37,12 +228,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -30 0 0 {name=l4 sig_type=std_logic lab=mirror_det}
-C {lab_pin.sym} 380 0 0 0 {name=l5 sig_type=std_logic lab=mirror_det}
-C {lab_pin.sym} 420 30 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 0 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {W 32 L 0.5: 200 uA at about 0.15 V overdrive} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mtail
+C {sky130_fd_pr/nfet_01v8.sym} 1220 520 0 0 {name=Mtail
 W=140
 L=0.5
 nf=35 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,44 +239,20 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -30 0 0 {name=l8 sig_type=std_logic lab=tail_det}
-C {lab_pin.sym} 780 0 0 0 {name=l9 sig_type=std_logic lab=mirror_det}
-C {lab_pin.sym} 820 30 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 0 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {W 140: 4.4 times the diode, 0.8 mA at 0.24 V VDS} 860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=Cmirror model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 170 0 0 {name=l12 sig_type=std_logic lab=mirror_det}
-C {lab_pin.sym} 600 230 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {20 x 20: 0.8 pF keeps the reference off the tail} 630 240 0 0 0.2 0.2 {}
-T {reference input} 1100 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -200 0 0 {name=Ccouple model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -230 0 0 {name=l14 sig_type=std_logic lab=ref_in}
-C {lab_pin.sym} 1200 -170 0 0 {name=l15 sig_type=std_logic lab=ref_gate_p}
-T {22 x 22: 1 pF, 5 % loss into the pair} 1230 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -200 0 0 {name=Cground model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -230 0 0 {name=l16 sig_type=std_logic lab=ref_gate_n}
-C {lab_pin.sym} 1600 -170 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {22 x 22: 1 pF grounds the other gate} 1630 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 200 0 0 {name=Rbias_p
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 550 0 0 {name=Cmirror model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 3 0 {name=Ccouple model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 230 0 0 {name=Cground model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 760 230 2 0 {name=Rbias_p
 L=4.6
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1200 170 0 0 {name=l18 sig_type=std_logic lab=ib_det}
-C {lab_pin.sym} 1200 230 0 0 {name=l19 sig_type=std_logic lab=ref_gate_p}
-C {lab_pin.sym} 1180 200 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {L 4.6: 4.9 k, settles 5 ns after enable, corner 32 MHz} 1230 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 200 0 0 {name=Rbias_n
+C {sky130_fd_pr/res_high_po_0p35.sym} 1720 230 2 0 {name=Rbias_n
 L=4.6
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1600 170 0 0 {name=l21 sig_type=std_logic lab=ib_det}
-C {lab_pin.sym} 1600 230 0 0 {name=l22 sig_type=std_logic lab=ref_gate_n}
-C {lab_pin.sym} 1580 200 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {L 4.6: 4.9 k, matches Rbias_p} 1630 240 0 0 0.2 0.2 {}
-T {lower pair} 2000 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=Mref_p
+C {sky130_fd_pr/nfet_01v8.sym} 940 200 0 0 {name=Mref_p
 W=32
 L=0.15
 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -101,12 +263,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 -30 0 0 {name=l24 sig_type=std_logic lab=source_a}
-C {lab_pin.sym} 2080 0 0 0 {name=l25 sig_type=std_logic lab=ref_gate_p}
-C {lab_pin.sym} 2120 30 0 0 {name=l26 sig_type=std_logic lab=tail_det}
-C {lab_pin.sym} 2120 0 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {W 32: 0.4 mA each, gm 5 mS, cubic term 0.6 % of the reading} 2160 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=Mref_n
+C {sky130_fd_pr/nfet_01v8.sym} 1540 200 0 1 {name=Mref_n
 W=32
 L=0.15
 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -117,13 +274,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2520 -30 0 0 {name=l28 sig_type=std_logic lab=source_b}
-C {lab_pin.sym} 2480 0 0 0 {name=l29 sig_type=std_logic lab=ref_gate_n}
-C {lab_pin.sym} 2520 30 0 0 {name=l30 sig_type=std_logic lab=tail_det}
-C {lab_pin.sym} 2520 0 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {W 32: matches Mref_p} 2560 40 0 0 0.2 0.2 {}
-T {switching quad} 2900 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=Mquad_1
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mquad_1
 W=20
 L=0.25
 nf=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -134,12 +285,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 -30 0 0 {name=l32 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 2980 0 0 0 {name=l33 sig_type=std_logic lab=lo_p}
-C {lab_pin.sym} 3020 30 0 0 {name=l34 sig_type=std_logic lab=source_a}
-C {lab_pin.sym} 3020 0 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {W 20 L 0.25: 1.85 mV sigma VT, switches 0.4 mA on 1 Vppd} 3060 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 0 0 0 {name=Mquad_2
+C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=Mquad_2
 W=20
 L=0.25
 nf=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -150,12 +296,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3420 -30 0 0 {name=l36 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 3380 0 0 0 {name=l37 sig_type=std_logic lab=lo_n}
-C {lab_pin.sym} 3420 30 0 0 {name=l38 sig_type=std_logic lab=source_a}
-C {lab_pin.sym} 3420 0 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {W 20 L 0.25: 1.85 mV sigma VT, switches 0.4 mA on 1 Vppd} 3460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 0 0 0 {name=Mquad_3
+C {sky130_fd_pr/nfet_01v8.sym} 1360 0 0 0 {name=Mquad_3
 W=20
 L=0.25
 nf=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -166,12 +307,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3820 -30 0 0 {name=l40 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 3780 0 0 0 {name=l41 sig_type=std_logic lab=lo_p}
-C {lab_pin.sym} 3820 30 0 0 {name=l42 sig_type=std_logic lab=source_b}
-C {lab_pin.sym} 3820 0 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {W 20 L 0.25: 1.85 mV sigma VT, switches 0.4 mA on 1 Vppd} 3860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=Mquad_4
+C {sky130_fd_pr/nfet_01v8.sym} 1640 0 0 0 {name=Mquad_4
 W=20
 L=0.25
 nf=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -182,82 +318,41 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4220 -30 0 0 {name=l44 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 4180 0 0 0 {name=l45 sig_type=std_logic lab=lo_n}
-C {lab_pin.sym} 4220 30 0 0 {name=l46 sig_type=std_logic lab=source_b}
-C {lab_pin.sym} 4220 0 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {W 20 L 0.25: 1.85 mV sigma VT, switches 0.4 mA on 1 Vppd} 4260 40 0 0 0.2 0.2 {}
-T {loads and output filter} 2900 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 3000 400 0 0 {name=Rload_p_a
+C {sky130_fd_pr/res_high_po_5p73.sym} 500 -400 0 0 {name=Rload_p_a
 L=65.3
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_5p73.sym} 3000 -400 0 0 {name=Rload_p_b
+C {sky130_fd_pr/res_high_po_5p73.sym} 740 -400 0 0 {name=Rload_p_b
 L=65.3
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3000 -430 0 0 {name=lbp1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3000 -370 0 0 {name=lbp2 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 2980 -400 0 0 {name=lbp3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3000 370 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3000 430 0 0 {name=l49 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 2980 400 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {two of L 65.3, drawn apart: 1.9 k, 0.08 % matching, 0.75 V drop} 3030 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 400 0 0 {name=Cout_p model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3200 370 0 0 {name=l51 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 3200 430 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {12 x 12: 0.3 pF, first pole on the 2f ripple} 3230 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3000 700 0 0 {name=Rfilter_p
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -190 0 0 {name=Cout_p model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 260 -220 1 1 {name=Rfilter_p
 L=4.8
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3000 670 0 0 {name=l53 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 3000 730 0 0 {name=l54 sig_type=std_logic lab=pd_p}
-C {lab_pin.sym} 2980 700 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {L 4.8: 1.4 k, keeps 5 ns with the larger loads} 3030 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 700 0 0 {name=Cfilter_p model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3200 670 0 0 {name=l56 sig_type=std_logic lab=pd_p}
-C {lab_pin.sym} 3200 730 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {22 x 22: 1 pF, 5 ns with the loads and 0.5 pF tester} 3230 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 3800 400 0 0 {name=Rload_n_a
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -190 0 0 {name=Cfilter_p model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1740 -400 0 0 {name=Rload_n_a
 L=65.3
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_5p73.sym} 3800 -400 0 0 {name=Rload_n_b
+C {sky130_fd_pr/res_high_po_5p73.sym} 1980 -400 0 0 {name=Rload_n_b
 L=65.3
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3800 -430 0 0 {name=lbn1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3800 -370 0 0 {name=lbn2 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 3780 -400 0 0 {name=lbn3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3800 370 0 0 {name=l58 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3800 430 0 0 {name=l59 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 3780 400 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {two of L 65.3, drawn apart: 1.9 k, 0.08 % matching, 0.75 V drop} 3830 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 400 0 0 {name=Cout_n model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4000 370 0 0 {name=l61 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 4000 430 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {12 x 12: 0.3 pF, first pole on the 2f ripple} 4030 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3800 700 0 0 {name=Rfilter_n
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 -130 0 0 {name=Cout_n model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2120 -160 3 0 {name=Rfilter_n
 L=4.8
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3800 670 0 0 {name=l63 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 3800 730 0 0 {name=l64 sig_type=std_logic lab=pd_n}
-C {lab_pin.sym} 3780 700 0 0 {name=l65 sig_type=std_logic lab=vss}
-T {L 4.8: 1.4 k, keeps 5 ns with the larger loads} 3830 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 700 0 0 {name=Cfilter_n model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4000 670 0 0 {name=l66 sig_type=std_logic lab=pd_n}
-C {lab_pin.sym} 4000 730 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {22 x 22: 1 pF, 5 ns with the loads and 0.5 pF tester} 4030 740 0 0 0.2 0.2 {}
-T {switched dummy} 300 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=Mdummy_diode
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 -130 0 0 {name=Cfilter_n model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 300 0 1 {name=Mdummy_diode
 W=8
 L=0.5
 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -268,12 +363,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 670 0 0 {name=l68 sig_type=std_logic lab=ib_dum}
-C {lab_pin.sym} 380 700 0 0 {name=l69 sig_type=std_logic lab=ib_dum}
-C {lab_pin.sym} 420 730 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 700 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {W 8 L 0.5: 50 uA, the current density of Mdiode} 460 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=Mdummy_tail
+C {sky130_fd_pr/nfet_01v8.sym} 3100 300 0 0 {name=Mdummy_tail
 W=176
 L=0.5
 nf=44 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -284,12 +374,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 670 0 0 {name=l72 sig_type=std_logic lab=tail_dummy}
-C {lab_pin.sym} 780 700 0 0 {name=l73 sig_type=std_logic lab=ib_dum}
-C {lab_pin.sym} 820 730 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 700 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {W 176: 1.1 mA, also offsets the load of the lower pair on ref_in} 860 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=Mdummy_1
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=Mdummy_1
 W=20
 L=0.25
 nf=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -300,12 +385,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 670 0 0 {name=l76 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 700 0 0 {name=l77 sig_type=std_logic lab=lo_p}
-C {lab_pin.sym} 1220 730 0 0 {name=l78 sig_type=std_logic lab=tail_dummy}
-C {lab_pin.sym} 1220 700 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {W 20 L 0.25: the size and current of the quad} 1260 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=Mdummy_2
+C {sky130_fd_pr/nfet_01v8.sym} 2980 0 0 0 {name=Mdummy_2
 W=20
 L=0.25
 nf=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -316,12 +396,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 670 0 0 {name=l80 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 700 0 0 {name=l81 sig_type=std_logic lab=lo_n}
-C {lab_pin.sym} 1620 730 0 0 {name=l82 sig_type=std_logic lab=tail_dummy}
-C {lab_pin.sym} 1620 700 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {W 20 L 0.25: the size and current of the quad} 1660 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 700 0 0 {name=Mdummy_3
+C {sky130_fd_pr/nfet_01v8.sym} 3260 0 0 0 {name=Mdummy_3
 W=20
 L=0.25
 nf=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -332,12 +407,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 670 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1980 700 0 0 {name=l85 sig_type=std_logic lab=lo_p}
-C {lab_pin.sym} 2020 730 0 0 {name=l86 sig_type=std_logic lab=tail_dummy}
-C {lab_pin.sym} 2020 700 0 0 {name=l87 sig_type=std_logic lab=vss}
-T {W 20 L 0.25: the size and current of the quad} 2060 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 700 0 0 {name=Mdummy_4
+C {sky130_fd_pr/nfet_01v8.sym} 3540 0 0 0 {name=Mdummy_4
 W=20
 L=0.25
 nf=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -348,8 +418,42 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 670 0 0 {name=l88 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2380 700 0 0 {name=l89 sig_type=std_logic lab=lo_n}
-C {lab_pin.sym} 2420 730 0 0 {name=l90 sig_type=std_logic lab=tail_dummy}
-C {lab_pin.sym} 2420 700 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {W 20 L 0.25: the size and current of the quad} 2460 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 440 -400 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 -400 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1680 -400 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 -400 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 720 -220 0 0 {name=l5 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 100 -130 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 -130 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 -130 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1240 -160 0 0 {name=l9 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 1960 -70 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2240 -70 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 -70 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 0 0 0 {name=l13 sig_type=std_logic lab=lo_p}
+C {lab_pin.sym} 1580 0 0 0 {name=l14 sig_type=std_logic lab=lo_n}
+C {lab_pin.sym} 860 0 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 0 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 0 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 0 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 960 120 0 0 {name=l19 sig_type=std_logic lab=source_a}
+C {lab_wire.sym} 1520 120 0 0 {name=l20 sig_type=std_logic lab=source_b}
+C {lab_pin.sym} 1000 200 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 200 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1240 380 0 0 {name=l23 sig_type=std_logic lab=tail_det}
+C {lab_wire.sym} 760 200 0 0 {name=l24 sig_type=std_logic lab=ref_gate_p}
+C {lab_pin.sym} 820 230 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1720 200 0 0 {name=l26 sig_type=std_logic lab=ref_gate_n}
+C {lab_pin.sym} 1660 350 0 0 {name=l27 sig_type=std_logic lab=ib_det}
+C {lab_pin.sym} 1780 230 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 400 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 900 460 0 0 {name=l30 sig_type=std_logic lab=mirror_det}
+C {lab_pin.sym} 2760 0 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3040 0 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3320 0 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3600 0 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2640 0 0 0 {name=l35 sig_type=std_logic lab=lo_p}
+C {lab_pin.sym} 2920 0 0 0 {name=l36 sig_type=std_logic lab=lo_n}
+C {lab_pin.sym} 3200 0 0 0 {name=l37 sig_type=std_logic lab=lo_p}
+C {lab_pin.sym} 3480 0 0 0 {name=l38 sig_type=std_logic lab=lo_n}
+C {lab_wire.sym} 3120 160 0 0 {name=l39 sig_type=std_logic lab=tail_dummy}

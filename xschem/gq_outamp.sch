@@ -6,15 +6,108 @@ S {}
 E {}
 T {------------------------------------------------------------
 gq_outamp.sch   Limiting LO output amplifier
-------------------------------------------------------------} 0 0 0 0 0.3 0.3 {}
-C {iopin.sym} 40 120 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 40 140 0 0 {name=p2 lab=vss}
-C {ipin.sym} 40 160 0 0 {name=p3 lab=in_p}
-C {ipin.sym} 40 180 0 0 {name=p4 lab=in_n}
-C {ipin.sym} 40 200 0 0 {name=p5 lab=ib_out}
-C {opin.sym} 40 220 0 0 {name=p6 lab=lo_p}
-C {opin.sym} 40 240 0 0 {name=p7 lab=lo_n}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=Mdiode
+------------------------------------------------------------} 0 -440 0 0 0.3 0.3 {}
+T {gate bias} 0 -320 0 0 0.4 0.4 {}
+T {loads} 760 -320 0 0 0.4 0.4 {}
+T {switching pair} 820 -20 0 0 0.4 0.4 {}
+T {input coupling} 290 30 0 0 0.4 0.4 {}
+T {input coupling} 1290 40 0 0 0.4 0.4 {}
+T {tail mirror} 660 500 0 0 0.4 0.4 {}
+T {L 14.2, 7.2 kohm} 40 -110 0 0 0.2 0.2 {}
+T {L 20.3, 10 kohm} 40 400 0 0 0.2 0.2 {}
+T {gate bias 1.05 V} 240 -50 0 0 0.2 0.2 {}
+T {10 x 10, 0.2 pF
+bias decoupling} 390 350 0 0 0.2 0.2 {}
+T {L 3.72, 284 ohm,
+1.15 mA drops 0.33 V} 790 -225 0 0 0.2 0.2 {}
+T {L 3.72, 284 ohm,
+1.15 mA drops 0.33 V} 1040 -225 0 0 0.2 0.2 {}
+T {W 70, switches 2.3 mA
+on 0.3 V peak} 790 140 0 0 0.2 0.2 {}
+T {W 70, switches 2.3 mA
+on 0.3 V peak} 1030 140 0 0 0.2 0.2 {}
+T {16 x 16, 0.52 pF,
+loses 15 % to the gate} 270 150 0 0 0.2 0.2 {}
+T {16 x 16, 0.52 pF,
+loses 15 % to the gate} 1300 140 0 0 0.2 0.2 {}
+T {L 20.3, 10 kohm, corner
+far below the band} 575 -15 0 0 0.2 0.2 {}
+T {L 20.3, 10 kohm, corner
+far below the band} 1255 -15 0 0 0.2 0.2 {}
+T {W 4, 50 uA
+reference diode} 560 380 0 0 0.2 0.2 {}
+T {W 204, 51 times the diode,
+2.3 mA at 0.26 V} 920 380 0 0 0.2 0.2 {}
+N 0 -240 200 -240 {lab=vdd}
+N 200 -240 780 -240 {lab=vdd}
+N 780 -240 1020 -240 {lab=vdd}
+N 0 460 200 460 {lab=vss}
+N 200 460 380 460 {lab=vss}
+N 380 460 680 460 {lab=vss}
+N 680 460 900 460 {lab=vss}
+N 200 -240 200 -170 {lab=vdd}
+N 180 -140 140 -140 {lab=vss}
+N 200 -110 200 -20 {lab=bias}
+N 200 -20 200 220 {lab=bias}
+N 200 220 200 270 {lab=bias}
+N 200 -20 380 -20 {lab=bias}
+N 380 -20 560 -20 {lab=bias}
+N 560 -20 560 10 {lab=bias}
+N 200 220 380 220 {lab=bias}
+N 380 220 380 270 {lab=bias}
+N 200 330 200 360 {lab=vss}
+N 200 360 200 460 {lab=vss}
+N 180 300 180 360 {lab=vss}
+N 180 360 200 360 {lab=vss}
+N 380 330 380 460 {lab=vss}
+N 780 -240 780 -170 {lab=vdd}
+N 1020 -240 1020 -170 {lab=vdd}
+N 760 -140 720 -140 {lab=vss}
+N 1040 -140 1080 -140 {lab=vss}
+N 780 -110 780 -60 {lab=lo_n}
+N 780 -60 780 70 {lab=lo_n}
+N 780 -60 700 -60 {lab=lo_n}
+N 1020 -110 1020 -60 {lab=lo_p}
+N 1020 -60 1020 70 {lab=lo_p}
+N 1020 -60 1100 -60 {lab=lo_p}
+N 360 100 400 100 {lab=in_p}
+N 460 100 560 100 {lab=gate_p}
+N 560 100 740 100 {lab=gate_p}
+N 560 70 560 100 {lab=gate_p}
+N 540 40 500 40 {lab=vss}
+N 1280 100 1360 100 {lab=in_n}
+N 1060 100 1140 100 {lab=gate_n}
+N 1140 100 1220 100 {lab=gate_n}
+N 1140 70 1140 100 {lab=gate_n}
+N 1140 10 1140 -20 {lab=bias}
+N 1140 -20 1200 -20 {lab=bias}
+N 1120 40 1080 40 {lab=vss}
+N 780 100 900 100 {lab=vss}
+N 900 100 1020 100 {lab=vss}
+N 780 130 780 180 {lab=tail}
+N 780 180 900 180 {lab=tail}
+N 900 180 1020 180 {lab=tail}
+N 1020 180 1020 130 {lab=tail}
+N 900 180 900 240 {lab=tail}
+N 900 240 900 300 {lab=tail}
+N 600 270 680 270 {lab=ib_out}
+N 680 270 800 270 {lab=ib_out}
+N 800 270 800 330 {lab=ib_out}
+N 680 300 680 270 {lab=ib_out}
+N 720 330 800 330 {lab=ib_out}
+N 800 330 860 330 {lab=ib_out}
+N 680 330 680 360 {lab=vss}
+N 680 360 680 460 {lab=vss}
+N 900 330 900 360 {lab=vss}
+N 900 360 900 460 {lab=vss}
+C {iopin.sym} 0 -240 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 0 460 0 1 {name=p2 lab=vss}
+C {ipin.sym} 360 100 0 0 {name=p3 lab=in_p}
+C {ipin.sym} 1360 100 0 1 {name=p4 lab=in_n}
+C {ipin.sym} 600 270 0 0 {name=p5 lab=ib_out}
+C {opin.sym} 1100 -60 0 0 {name=p6 lab=lo_p}
+C {opin.sym} 700 -60 0 1 {name=p7 lab=lo_n}
+C {sky130_fd_pr/nfet_01v8.sym} 700 330 0 1 {name=Mdiode
 L=0.5
 W=4
 nf=1
@@ -27,12 +120,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 220 270 0 0 {name=l1 sig_type=std_logic lab=ib_out}
-C {lab_pin.sym} 180 300 0 0 {name=l2 sig_type=std_logic lab=ib_out}
-C {lab_pin.sym} 220 330 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 300 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {W 4: 50 uA reference diode} 260 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=Mtail
+C {sky130_fd_pr/nfet_01v8.sym} 880 330 0 0 {name=Mtail
 L=0.5
 W=204
 nf=51
@@ -45,12 +133,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 220 470 0 0 {name=l5 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 180 500 0 0 {name=l6 sig_type=std_logic lab=ib_out}
-C {lab_pin.sym} 220 530 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 500 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {W 204: 51 x diode, 2.3 mA at 0.26 V} 260 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 700 0 0 {name=Mp
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 100 0 0 {name=Mp
 L=0.15
 W=70
 nf=14
@@ -63,12 +146,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 220 670 0 0 {name=l9 sig_type=std_logic lab=lo_n}
-C {lab_pin.sym} 180 700 0 0 {name=l10 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 220 730 0 0 {name=l11 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 220 700 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {W 70: switches 2.3 mA on 0.3 V peak} 260 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 900 0 0 {name=Mn
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 100 0 1 {name=Mn
 L=0.15
 W=70
 nf=14
@@ -81,74 +159,47 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 220 870 0 0 {name=l13 sig_type=std_logic lab=lo_p}
-C {lab_pin.sym} 180 900 0 0 {name=l14 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 220 930 0 0 {name=l15 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 220 900 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {W 70: switches 2.3 mA on 0.3 V peak} 260 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1100 0 0 {name=Ccouple_p model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 1070 0 0 {name=l17 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 200 1130 0 0 {name=l18 sig_type=std_logic lab=gate_p}
-T {16 x 16: 0.52 pF, loses 15 % to the gate} 260 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 200 1300 0 0 {name=Rgate_p
+C {sky130_fd_pr/cap_mim_m3_1.sym} 430 100 3 0 {name=Ccouple_p model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 560 40 0 0 {name=Rgate_p
 L=20.3
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 200 1270 0 0 {name=l19 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 200 1330 0 0 {name=l20 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 180 1300 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {0p69 L 20.3: 10 kohm, corner far below the band} 260 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 200 1500 0 0 {name=Rload_p
+C {sky130_fd_pr/res_high_po_5p73.sym} 1020 -140 0 1 {name=Rload_p
 L=3.72
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 200 1470 0 0 {name=l22 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 200 1530 0 0 {name=l23 sig_type=std_logic lab=lo_p}
-C {lab_pin.sym} 180 1500 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {5p73 L 3.72: 284 ohm, 1.15 mA drops 0.33 V} 260 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1700 0 0 {name=Ccouple_n model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 1670 0 0 {name=l25 sig_type=std_logic lab=in_n}
-C {lab_pin.sym} 200 1730 0 0 {name=l26 sig_type=std_logic lab=gate_n}
-T {16 x 16: 0.52 pF, loses 15 % to the gate} 260 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 300 0 0 {name=Rgate_n
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 100 1 0 {name=Ccouple_n model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1140 40 0 0 {name=Rgate_n
 L=20.3
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 800 270 0 0 {name=l27 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 800 330 0 0 {name=l28 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 780 300 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {0p69 L 20.3: 10 kohm, corner far below the band} 860 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 800 500 0 0 {name=Rload_n
+C {sky130_fd_pr/res_high_po_5p73.sym} 780 -140 0 0 {name=Rload_n
 L=3.72
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 800 470 0 0 {name=l30 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 800 530 0 0 {name=l31 sig_type=std_logic lab=lo_n}
-C {lab_pin.sym} 780 500 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {5p73 L 3.72: 284 ohm, 1.15 mA drops 0.33 V} 860 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 700 0 0 {name=Rbias_top
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 -140 0 0 {name=Rbias_top
 L=14.2
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 800 670 0 0 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 800 730 0 0 {name=l34 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 780 700 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {0p69 L 14.2: 7.2 kohm, gate bias 1.05 V} 860 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 900 0 0 {name=Rbias_bottom
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 300 0 0 {name=Rbias_bottom
 L=20.3
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 800 870 0 0 {name=l36 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 800 930 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 780 900 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {0p69 L 20.3: 10 kohm, gate bias 1.05 V} 860 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1100 0 0 {name=Cbias model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 1070 0 0 {name=l39 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 800 1130 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {10 x 10: 0.2 pF bias decoupling} 860 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 380 300 0 0 {name=Cbias model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 140 -140 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 380 -20 0 0 {name=l2 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 720 -140 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1080 -140 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 560 100 0 0 {name=l5 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 500 40 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1140 100 0 0 {name=l7 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 1200 -20 0 1 {name=l8 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 1080 40 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 900 100 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 900 240 0 0 {name=l11 sig_type=std_logic lab=tail}
