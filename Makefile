@@ -8,7 +8,7 @@ CONFIG  := signoff/geoquad.toml
 BENCH   ?= function_tt
 CORNER  ?= tt
 
-.PHONY: all netlists layout layout_plots main test sim signoff records clean
+.PHONY: all netlists layout layout_plots main test sim signoff records logic flow clean
 
 all: netlists
 
@@ -16,10 +16,16 @@ all: netlists
 # Netlists
 # ------------------------------------------------------------------------------
 
-netlists: $(CELLS:%=$(BUILD)/xschem/%.spice)
+netlists: $(CELLS:%=$(BUILD)/xschem/%.spice) $(BUILD)/cosim/gq_sequencer_cosim.vvp
 
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $(BUILD)/xschem $*
+
+# sequencer for d_cosim in ngspice; the wrapper comes first, so that its
+# timescale covers the sequencer
+$(BUILD)/cosim/gq_sequencer_cosim.vvp: netlist/gq_sequencer_cosim.sv rtl/gq_sequencer.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s gq_sequencer_cosim -o $@ $^
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -56,6 +62,18 @@ records: netlists
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Test sequencer
+# ------------------------------------------------------------------------------
+
+# reset test in Icarus
+logic:
+	tclsh scripts/logic.tcl
+
+# stock OpenROAD flow into build/flow, then its slack and violations
+flow:
+	tclsh scripts/flow.tcl
 
 # ------------------------------------------------------------------------------
 # Tests

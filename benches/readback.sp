@@ -1,4 +1,4 @@
-* readback.sp   Phase from detector readings against the normal-mode phase
+* readback.sp   Phase from detector readings against the normal-mode phase, core alone
 
 * ------------------------------------------------------------------------------
 * DUT and sources
@@ -9,15 +9,17 @@
 * Phases against each other: 10 ps agrees with 5 ps within 0.15 degree
 * (doc/notes.rst, note 26; doc/records.rst, section 4).
 .param tmax=10p
-.include lib/stand.inc
+* The codes are driven straight into the core with 25 ns dwells in test
+* mode, shorter than the sequencer's 80 ns, to keep the run's CPU time down.
+.include lib/core.inc
 
 ven       en_src     0  {vdd}
-vtmode    tmode_src  0  pwl(0 0)
-vquad0    quad0_src  0  pwl(0 0)
-vquad1    quad1_src  0  pwl(0 0)
+vdet      det_src    0  pwl(0 0)
+vcode0    code0_src  0  pwl(0 0)
+vcode1    code1_src  0  pwl(0 0)
 
 * start-up kick for the free-running runs
-.ic v(xdut.xana.tank_p)=1.0 v(xdut.xana.tank_n)=0.6
+.ic v(xdut.tank_p)=1.0 v(xdut.tank_n)=0.6
 
 .save v(lo_p) v(lo_n) v(ref_src) v(pd_p) v(pd_n)
 
@@ -59,17 +61,17 @@ if centred gt 0
   compose toggles values 65n 75n 85n 95n 175n 200n 225n 250n
   setplot
   .include lib/toggle.inc
-  alter @vquad0[pwl] = wave
+  alter @vcode0[pwl] = wave
   setplot const
   compose toggles values 75n 95n 200n 250n
   setplot
   .include lib/toggle.inc
-  alter @vquad1[pwl] = wave
+  alter @vcode1[pwl] = wave
   setplot const
   compose toggles values 95n 250n
   setplot
   .include lib/toggle.inc
-  alter @vtmode[pwl] = wave
+  alter @vdet[pwl] = wave
 
   alter @vref[sin] = [ 0 $&ref_peak $&fref ]
   .include lib/stair.inc

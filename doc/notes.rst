@@ -318,3 +318,29 @@ tmax beside the reason, and the records compare the steps (doc/records.rst,
 section 4). With the time won back, the linearity bench runs its +-55 degree
 staircase in CI too, so the stretch linearity row is measured at every corner
 (2.18 degrees at ss_cold in a single run before CI, against 7).
+
+27. Model's lock range from a moved reference
+---------------------------------------------
+
+The first model bench took the lock range each side from the tank's phase
+with vctrl at the centre and the reference moved 40 MHz down and up, and
+read 71 and 66 MHz at tt. With those the model put its +-40 degree settings
+where the transistors read only -30 and +35 degrees, and the agreement was
+9.8 degrees against 3 (signoff sim of the model bench at tt). Through the
+free-running tuning curve, the transistors' seven settings all fit Adler's
+relation with one lock range of 80 to 83 MHz, so the locked phase follows the
+detuning set by vctrl more slowly than the detuning set by the reference. The
+bench now detunes with vctrl, at the tuning points 35 MHz each side of the
+centre, and reads 82 and 84 MHz; the agreement is 1.0 degree at tt, 0.95 at
+ss_cold and 1.8 at ff_hot in single runs.
+
+28. Co-simulated sequencer in decks of several runs
+---------------------------------------------------
+
+The sequencer is co-simulated by Icarus through d_cosim, and Icarus serves one
+transient run in an ngspice process: a second run hangs. Bench function now
+centres and runs its test sequence in one transient, stopping and resuming
+it. Decks of several runs get the sequencer's normal-mode path, in which the
+code follows quad, as a controlled source in stand.inc, and the readback bench
+drives the analog core's code and det_en directly with 25 ns dwells, shorter
+than the sequencer's 80 ns.

@@ -275,3 +275,142 @@ proc measure::detector {readings} {
     }
     return [list $offset $peak]
 }
+
+# ------------------------------------------------------------------------------
+# Model parameters
+# ------------------------------------------------------------------------------
+
+# Readings V_k = A cos(phi_k + theta) + offset at LO phases phi_k (degrees),
+# fitted by least squares as a cos(phi) - b sin(phi) + offset. Returns
+# {A theta offset}, theta in degrees.
+proc measure::detector_fit {phases readings} {
+    variable degree
+    if {[llength $phases] < 3 || [llength $phases] != [llength $readings]} {
+        error "measure: a detector fit needs three or more phase, reading pairs"
+    }
+    set normal {{0 0 0} {0 0 0} {0 0 0}}
+    set right {0 0 0}
+    foreach phase $phases reading $readings {
+        set row [list [expr {cos($phase / $degree)}] [expr {-sin($phase / $degree)}] 1.0]
+        for {set i 0} {$i < 3} {incr i} {
+            lset right $i [expr {[lindex $right $i] + [lindex $row $i] * $reading}]
+            for {set j 0} {$j < 3} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+    lassign [solve3 $normal $right] a b offset
+    set gain [expr {hypot($a, $b)}]
+    set scale [tcl::mathfunc::max {*}[lmap reading $readings {expr {abs($reading)}}]]
+    if {$gain <= 1e-9 * $scale || $gain == 0.0} {
+        error "measure: detector readings with no gain"
+    }
+    return [list $gain [expr {atan2($b, $a) * $degree}] $offset]
+}
+
+# Gaussian elimination with partial pivoting on a 3 x 3 system
+proc measure::solve3 {matrix right} {
+    for {set column 0} {$column < 3} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-12} {
+            error "measure: singular system"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $right $pivot]
+            lset right $pivot [lindex $right $column]
+            lset right $column $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k < 3} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset right $row [expr {[lindex $right $row] - $factor * [lindex $right $column]}]
+        }
+    }
+    set result {0 0 0}
+    for {set row 2} {$row >= 0} {incr row -1} {
+        set sum [lindex $right $row]
+        for {set k [expr {$row + 1}]} {$k < 3} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# Lock range each side from the tank's phase against the reference (degrees)
+# at three free-running detunings f0 - fref (Hz), one below zero, one near it
+# and one above, given as {detuning phase} pairs. Adler's relation
+# sin(phase - inject) = (f0 - fref)/lock, with the lock range of the side the
+# phase is on, gives {lock_up lock_down inject}: lock_up where f0 lies above
+# the reference, inject the tank's phase at zero detuning.
+proc measure::lock_range {points} {
+    variable degree
+    if {[llength $points] != 3} {
+        error "measure: a lock range needs three detunings, got [llength $points]"
+    }
+    lassign [lsort -real -index 0 $points] below centre above
+    lassign $below below_hz below_phase
+    lassign $centre centre_hz centre_phase
+    lassign $above above_hz above_phase
+    if {$below_hz >= 0 || $above_hz <= 0 || abs($centre_hz) >= min(-$below_hz, $above_hz)} {
+        error "measure: detunings $below_hz, $centre_hz, $above_hz Hz do not bracket the centre"
+    }
+    if {[wrap [expr {$above_phase - $centre_phase}]] <= 0.0 || [wrap [expr {$centre_phase - $below_phase}]] <= 0.0} {
+        error "measure: tank phase does not rise with the detuning"
+    }
+    set inject $centre_phase
+    for {set pass 0} {$pass < 50} {incr pass} {
+        set up [expr {sin([wrap [expr {$above_phase - $inject}]] / $degree)}]
+        set down [expr {sin([wrap [expr {$inject - $below_phase}]] / $degree)}]
+        if {$up <= 0.0 || $down <= 0.0} {
+            error "measure: no lock range fits the phases"
+        }
+        set lock_up [expr {$above_hz / $up}]
+        set lock_down [expr {-$below_hz / $down}]
+        set lock [expr {$centre_hz >= 0 ? $lock_up : $lock_down}]
+        if {abs($centre_hz) >= $lock} {
+            error "measure: the centre lies outside the lock range"
+        }
+        set inject [expr {$centre_phase - asin($centre_hz / $lock) * $degree}]
+    }
+    return [list $lock_up $lock_down $inject]
+}
+
+# x where the sampled curve first reaches y, linear between samples
+proc measure::crossing {xs ys target} {
+    if {[llength $xs] < 2 || [llength $xs] != [llength $ys]} {
+        error "measure: a crossing needs two or more x, y pairs"
+    }
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        set y0 [lindex $ys [expr {$index - 1}]]
+        set y1 [lindex $ys $index]
+        if {($y0 - $target) * ($y1 - $target) <= 0 && $y0 != $y1} {
+            set x0 [lindex $xs [expr {$index - 1}]]
+            set x1 [lindex $xs $index]
+            return [expr {$x0 + ($x1 - $x0) * ($target - $y0) / ($y1 - $y0)}]
+        }
+    }
+    error "measure: the curve never reaches $target"
+}
+
+# Largest difference between two lists of phases, wrapped, as a magnitude
+proc measure::agreement {first second} {
+    if {[llength $first] == 0 || [llength $first] != [llength $second]} {
+        error "measure: agreement needs two lists of equal length"
+    }
+    set worst 0.0
+    foreach a $first b $second {
+        set worst [expr {max($worst, abs([wrap [expr {$b - $a}]]))}]
+    }
+    return $worst
+}

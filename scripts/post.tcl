@@ -60,15 +60,97 @@ proc post::function_tt {records} {
     figure locked_states $count
 }
 
+# The sequencer's strobes as {code {rise fall level0 level1}}, a rise of -1
+# where the run saw none; a code missing or printed twice is an error
+proc post::strobes {records} {
+    set strobes [dict create]
+    foreach record [measure::records $records strobe] {
+        if {[llength $record] != 5} {
+            error "strobe line '$record' needs CODE RISE FALL LEVEL0 LEVEL1"
+        }
+        set code [lindex $record 0]
+        if {$code ni {0 1 2 3}} {
+            error "strobe of code $code, expected 0 to 3"
+        }
+        if {[dict exists $strobes $code]} {
+            error "strobe of code $code printed twice"
+        }
+        dict set strobes $code [lrange $record 1 end]
+    }
+    for {set code 0} {$code < 4} {incr code} {
+        if {![dict exists $strobes $code]} {
+            error "no strobe line for code $code"
+        }
+    }
+    return $strobes
+}
+
+# Why a code's dwell is not where the sequencer puts it, or "" where it is.
+# The strobe is high for one clock, 6 clocks into the dwell, whose code steps
+# 8 clocks after the last; dwell 0 starts at tmode, and its strobe may come
+# one clock late since tmode is not synchronised. The core must read the
+# code at the strobe, and both lock windows must lie inside the dwell.
+proc post::dwell_problem {table strobes code clock tmode} {
+    set slack [expr {0.2 * $clock}]
+    lassign [dict get $strobes $code] rise fall level0 level1
+    if {$rise < 0} {
+        return "no strobe"
+    }
+    set width [expr {$fall - $rise}]
+    if {abs($width - $clock) > $slack} {
+        return [format "strobe %.3g ns wide, expected one clock of %.3g ns" [expr {$width * 1e9}] [expr {$clock * 1e9}]]
+    }
+    if {$code == 0} {
+        set delay [expr {($rise - $tmode) / $clock}]
+        if {$delay <= 5.0 || $delay > 7.0 + $slack / $clock} {
+            return [format "strobe %.3g clocks after tmode, expected 5 to 7" $delay]
+        }
+        set start $tmode
+    } else {
+        lassign [dict get $strobes [expr {$code - 1}]] previous
+        if {$previous < 0} {
+            return "no strobe in the dwell before"
+        }
+        set spacing [expr {($rise - $previous) / $clock}]
+        if {abs($spacing - 8.0) > $slack / $clock} {
+            return [format "strobe %.3g clocks after the last, expected 8" $spacing]
+        }
+        set start [expr {$rise - 6 * $clock}]
+    }
+    set seen [expr {($level0 > 0.5 ? 1 : 0) + ($level1 > 0.5 ? 2 : 0)}]
+    if {$seen != $code} {
+        return "code $seen at the core during the strobe"
+    }
+    set end [expr {$rise + 2 * $clock}]
+    foreach window [list k${code}a k${code}b] {
+        lassign [measure::phasor $table ${window}_lo] from to
+        if {$from < $start || $to > $end} {
+            return "window $window outside the dwell"
+        }
+    }
+    return ""
+}
+
+# A code counts where its dwell is where the sequencer puts it and the LO is
+# locked in both windows
 proc post::function {records} {
     if {![centred $records {}]} {
         figure locked_codes 0
         return
     }
     set table [measure::phasors $records]
+    set clock [lindex [measure::record $records clock] 0]
+    set tmode [lindex [measure::record $records tmode] 0]
+    if {$clock <= 0 || $tmode <= 0} {
+        error "clock $clock s and tmode at $tmode s, both must be positive"
+    }
+    set strobes [strobes $records]
     set count 0
     for {set code 0} {$code < 4} {incr code} {
-        if {[measure::locked $table k${code}a k${code}b]} {
+        set problem [dwell_problem $table $strobes $code $clock $tmode]
+        if {$problem ne ""} {
+            puts "code $code: $problem"
+        } elseif {[measure::locked $table k${code}a k${code}b]} {
             incr count
         } else {
             puts "code $code: not locked"

@@ -66,12 +66,18 @@ set crossing_corners {ss_cold ss_hot ff_low_hot ss_rc_low ff_rc_high}
 set crossings [simulate_with benches/crossings.toml crossings {startup quadrant function detector_offset} $crossing_corners --samples 2]
 set biases    [simulate_with benches/crossings.toml iref {startup quadrant function detector_offset} {tt} --at iref_scale=0.8,1.2 --samples 2]
 set mismatch  [simulate quadmc_corners quadmc {ss_cold ff_hot} --samples 30]
+set channels  {2.40e9 2.44e9 2.48e9}
+set modelled  [simulate model_channels model $corners --at fref=[join $channels ,]]
 
 # netlist comparisons of the redrawn leaves, run now from the two revisions
 set redrawn {gq_ppf gq_selector gq_vco}
 puts "records: netlist comparisons"
 if {[catch {exec tclsh scripts/compare.tcl d37d0be --against b01303d {*}$redrawn 2>@1} comparisons]} {
     error "records: compare.tcl failed:\n$comparisons"
+}
+set redrawn_later {gq_bias gq_inject gq_outamp gq_detector}
+if {[catch {exec tclsh scripts/compare.tcl 8fb1a80 --against 7ad2087 {*}$redrawn_later 2>@1} comparisons_later]} {
+    error "records: compare.tcl failed:\n$comparisons_later"
 }
 
 # Row figures of a run folder as {row where value} lists, from its values.csv
@@ -351,6 +357,15 @@ foreach textline [split [string trim $comparisons] "\n"] {
     line "   " $textline
 }
 line ""
+line "The leaves gq_bias, gq_inject, gq_outamp and gq_detector were redrawn the"
+line "same way at commit 7ad2087, and compared against commit 8fb1a80:"
+line ""
+line "::"
+line ""
+foreach textline [split [string trim $comparisons_later] "\n"] {
+    line "   " $textline
+}
+line ""
 
 # crossings
 line "7. Corner crossings"
@@ -413,7 +428,219 @@ table {Corner {0 to 1 (deg)} {1 to 2 (deg)} {2 to 3 (deg)} {3 to 0 (deg)}} $rows
 line "The limit of each row is a sigma of 1.5 degrees."
 line ""
 
+# model
+line "9. Real-number model"
+line "--------------------"
+line ""
+line "Bench model (benches/model.tcl) was run at every corner and channel. At"
+line "each it centres the assembled core, measures the free-running frequency at"
+line "four more control voltages 35 MHz apart and the locked phase at the centre"
+line "and 35 MHz each side, from which the model's tuning curve and lock range"
+line "each side are taken (Adler's relation). The model then gives the control"
+line "voltages of -40 and +40 degrees of fine phase, the transistors are run at"
+line "seven settings between them, and the model's fine phase is compared with"
+line "theirs. The four codes in test mode give the quadrant errors, the swing"
+line "and the detector's gain, theta_det and offset. CI runs the same bench at"
+line "2.44 GHz only."
+line ""
+
+# figures a command bench printed, as a dict
+proc printed {log} {
+    set found [dict create]
+    set handle [open $log]
+    foreach textline [split [read $handle] "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $textline -> name value]} {
+            dict set found $name $value
+        }
+    }
+    close $handle
+    return $found
+}
+
+proc model_run {folder corner channel} {
+    set runs [glob -nocomplain -type d [file join $folder spec model ${corner}_fref_[expr {double($channel)}]*]]
+    if {[llength $runs] != 1} {
+        error "records: expected one model run at $corner and $channel Hz in $folder, found [llength $runs]"
+    }
+    return [lindex $runs 0]
+}
+
+set rows {}
+set calibration {}
+foreach corner $corners {
+    foreach channel $channels {
+        set run [model_run $modelled $corner $channel]
+        set figures [printed [file join $run command.log]]
+        foreach name {vcentre_v v_low_v v_high_v gain_deg_per_mv lock_up_mhz lock_down_mhz agree_deg} {
+            if {![dict exists $figures $name]} {
+                error "records: no $name in $run/command.log"
+            }
+        }
+        set span [expr {1000.0 * abs([dict get $figures v_high_v] - [dict get $figures v_low_v])}]
+        lappend rows [list $corner [format %.2f [expr {$channel / 1e9}]] \
+                          [format %.3f [dict get $figures vcentre_v]] \
+                          [format "%.3f to %.3f" [dict get $figures v_low_v] [dict get $figures v_high_v]] \
+                          [format %.0f $span] [format %.3f [dict get $figures gain_deg_per_mv]] \
+                          [format "%.1f, %.1f" [dict get $figures lock_down_mhz] [dict get $figures lock_up_mhz]] \
+                          [format %.2f [dict get $figures agree_deg]]]
+    }
+}
+line "The centring control voltage (the calibration table), the control voltages"
+line "of -40 and +40 degrees, the fine-phase gain at the centre and the lock range"
+line "below and above the reference come from the model; the agreement compares"
+line "it with the transistors at the seven settings."
+line ""
+table {Corner {Channel (GHz)} {Centre vctrl (V)} {vctrl for -40 to +40 deg (V)} {Span (mV)} {Gain (deg/mV)} {Lock range below, above (MHz)} {Agreement (deg)}} $rows
+
+set rows {}
+foreach corner $corners {
+    set run [model_run $modelled $corner 2.44e9]
+    set parameters [dict create]
+    set handle [open [file join $run model.params]]
+    foreach textline [split [read $handle] "\n"] {
+        if {[regexp {^(\w+) (\S+)$} $textline -> name value]} {
+            dict set parameters $name $value
+        }
+    }
+    close $handle
+    set swings [lmap code {0 1 2 3} {dict get $parameters swing$code}]
+    lappend rows [list $corner [format %.1f [dict get $parameters theta_det]] \
+                      [format %.3f [dict get $parameters det_gain]] \
+                      [format %.1f [expr {1000.0 * [dict get $parameters det_offset]}]] \
+                      [format "%.2f, %.2f, %.2f" [dict get $parameters quad_error1] \
+                           [dict get $parameters quad_error2] [dict get $parameters quad_error3]] \
+                      [format "%.3f to %.3f" [tcl::mathfunc::min {*}$swings] [tcl::mathfunc::max {*}$swings]]]
+}
+line "The parameters of the test-mode codes at 2.44 GHz are given in the table"
+line "below. A reading is gain cos(phase + theta_det) + offset, where phase is"
+line "that of lo_p - lo_n against the reference; the quadrant errors are the"
+line "phases of codes 1, 2 and 3 against 90, 180 and 270 degrees from code 0."
+line ""
+table {Corner {theta_det (deg)} {Gain (V)} {Offset (mV)} {Quadrant errors (deg)} {Swing (Vppd)}} $rows
+
+# fine phase, model curves and transistor settings
+set data [file join $out fine_phase.dat]
+set handle [open $data w]
+set titles {}
+foreach corner $corners {
+    foreach channel $channels {
+        set run [model_run $modelled $corner $channel]
+        set model_lines {}
+        set log [open [file join $run sweep.log]]
+        foreach textline [split [read $log] "\n"] {
+            if {[regexp {^raw model (\d+) (\S+) (\S+) ([01])$} $textline -> index vctrl phase locked]} {
+                lappend model_lines [list $vctrl $phase $locked]
+            }
+        }
+        close $log
+        set origin [lindex $model_lines 0 1]
+        puts $handle "# $corner $channel model"
+        foreach point [lsort -real -index 0 [lrange $model_lines 1 end]] {
+            lassign $point vctrl phase locked
+            if {$locked} {
+                puts $handle "$vctrl [measure::wrap [expr {$phase - $origin}]]"
+            }
+        }
+        puts $handle "\n"
+        set records [measure::read_raw [file join $run stair.log]]
+        set table_phasors [measure::phasors $records]
+        set centre [measure::window_phase $table_phasors n0b]
+        puts $handle "# $corner $channel transistors"
+        foreach record [measure::records $records setting] {
+            lassign $record setting level
+            set setting [expr {int($setting)}]
+            if {$setting > 0} {
+                puts $handle "$level [measure::wrap [expr {[measure::window_phase $table_phasors n${setting}b] - $centre}]]"
+            }
+        }
+        puts $handle "\n"
+        lappend titles "[string map {_ \\\\_} $corner] [format %.2f [expr {$channel / 1e9}]]"
+    }
+}
+close $handle
+set plot_lines {}
+set index 0
+foreach title $titles {
+    set colour [expr {$index / 2 + 1}]
+    lappend plot_lines "'$data' index $index with lines lc $colour title '$title'"
+    lappend plot_lines "'$data' index [expr {$index + 1}] with points pt 7 lc $colour notitle"
+    incr index 2
+}
+set plot [file join doc plots fine_phase.png]
+exec gnuplot -e "set terminal png size 720,440; set output '$plot'; set xlabel 'vctrl (V)';\
+                 set ylabel 'fine phase (deg)'; set grid; set key outside right;\
+                 plot [join $plot_lines {, }]"
+line "The model's fine phase against vctrl (lines) and the transistors' at the"
+line "seven settings (points) are plotted in plots/fine_phase.png for each corner"
+line "and channel."
+line ""
+
+# detector readings against phase, tt
+set run [model_run $modelled tt 2.44e9]
+set records [measure::read_raw [file join $run stair.log]]
+set table_phasors [measure::phasors $records]
+set data [file join $out detector.dat]
+set handle [open $data w]
+foreach record [measure::records $records reading] {
+    lassign $record code reading
+    puts $handle "[measure::window_phase $table_phasors t[expr {int($code)}]] $reading"
+}
+close $handle
+set parameters [dict create]
+set log [open [file join $run model.params]]
+foreach textline [split [read $log] "\n"] {
+    if {[regexp {^(\w+) (\S+)$} $textline -> name value]} {
+        dict set parameters $name $value
+    }
+}
+close $log
+set plot [file join doc plots detector.png]
+exec gnuplot -e "set terminal png size 640,400; set output '$plot'; set xlabel 'phase of lo\\_p - lo\\_n against ref\\_in (deg)';\
+                 set ylabel 'pd\\_p - pd\\_n (V)'; set grid; set xrange \[-180:180\]; set samples 361;\
+                 plot [dict get $parameters det_gain]*cos((x + [dict get $parameters theta_det])*pi/180) + [dict get $parameters det_offset] title 'model, tt',\
+                 '$data' with points pt 7 title 'transistors, four codes'"
+line "The detector's reading against the LO phase at tt and 2.44 GHz, the model's"
+line "curve and the transistors' four codes, is plotted in plots/detector.png."
+line ""
+
+# LO in each code, tt, shifted by whole reference periods onto code 0's window
+set samples [dict create]
+set handle [open [file join $run lo_codes.dat]]
+set period [expr {1.0 / 2.44e9}]
+set data [file join $out lo_codes.dat]
+set output [open $data w]
+for {set code 0} {$code < 4} {incr code} {
+    set code_end [expr {280e-9 + 20e-9 * $code}]
+    set shift [expr {round(20e-9 * $code / $period) * $period}]
+    set from [expr {280e-9 - 2.5e-9}]
+    puts $output "# code $code"
+    seek $handle 0
+    foreach textline [split [read $handle] "\n"] {
+        set fields [regexp -all -inline {\S+} $textline]
+        if {[llength $fields] != 4 || ![string is double -strict [lindex $fields 0]]} {
+            continue
+        }
+        lassign $fields time value - reference
+        set time [expr {$time - $shift}]
+        if {$time >= $from && $time <= 280e-9 - 0.5e-9} {
+            puts $output "[expr {($time - $from) * 1e9}] $value [expr {2.0 * $reference}]"
+        }
+    }
+    puts $output "\n"
+}
+close $output
+close $handle
+set plot [file join doc plots lo_codes.png]
+exec gnuplot -e "set terminal png size 640,400; set output '$plot'; set xlabel 'time (ns)';\
+                 set ylabel 'lo\\_p - lo\\_n (V)'; set grid; set key outside right;\
+                 plot '$data' index 0 using 1:2 with lines title 'code 0', '' index 1 using 1:2 with lines title 'code 1',\
+                 '' index 2 using 1:2 with lines title 'code 2', '' index 3 using 1:2 with lines title 'code 3',\
+                 '' index 0 using 1:3 with lines dt 2 lc black title 'reference x 2'"
+line "The LO in each code at tt and 2.44 GHz, each window moved by whole"
+line "reference periods onto that of code 0, is plotted in plots/lo_codes.png."
+line ""
+
 set handle [open [file join doc records.rst] w]
 puts $handle [join $lines "\n"]
 close $handle
-puts "records: doc/records.rst and doc/plots/tuning.png written"
+puts "records: doc/records.rst and its plots in doc/plots written"

@@ -82,6 +82,39 @@ test centre_weak_oscillator {
     near [dict get $centre free_vppd] 0.1 0.01
 }
 
+# The same curves, searched inside one run
+set in_one_run [list centre.inc centre_run.inc "setplot const" "setplot const\nlet run_stop = 600n"]
+
+test centre_run_known_curve {
+    set centre [measure::centre [run_case centre_known $in_one_run]]
+    near [dict get $centre centred] 1 0
+    near [dict get $centre vcentre] 0.864 0.002
+    near [dict get $centre free_hz] 2.44e9 0.5e6
+}
+
+test centre_run_s_curve {
+    set centre [measure::centre [run_case centre_scurve $in_one_run]]
+    near [dict get $centre centred] 1 0
+    near [dict get $centre vcentre] 0.754 0.002
+    near [dict get $centre free_hz] 2.48e9 0.5e6
+    if {[dict get $centre passes] > 8} {
+        error "took [dict get $centre passes] passes, expected at most 8"
+    }
+}
+
+test centre_run_out_of_reach {
+    set centre [measure::centre [run_case centre_known [list {*}$in_one_run 2.44e9 2.9e9]]]
+    near [dict get $centre centred] 0 0
+    set centre [measure::centre [run_case centre_known [list {*}$in_one_run 2.44e9 2.1e9]]]
+    near [dict get $centre centred] 0 0
+}
+
+test centre_run_dead_oscillator {
+    set centre [measure::centre [run_case centre_known [list {*}$in_one_run amp=0.5 amp=0]]]
+    near [dict get $centre centred] 0 0
+    near [dict get $centre free_hz] 0 0
+}
+
 # ------------------------------------------------------------------------------
 # Phasor and staircase
 # ------------------------------------------------------------------------------
@@ -248,6 +281,94 @@ test post_missing_input_fails {
     if {![catch {exec tclsh [file join $root scripts post.tcl] nobench /dev/null}]} {
         error "an unknown bench passed"
     }
+}
+
+# ------------------------------------------------------------------------------
+# Function bench
+# ------------------------------------------------------------------------------
+
+# Raw lines of a test sequence on a 10 ns clock, tmode at 300 ns and the
+# next edge at 302.5 ns: each strobe 0.5 ns after its sixth edge (353, 433,
+# 513 and 593 ns), the core reading its code, two locked windows up to its
+# fall. Changes are {code field value} on the fields rise, fall, level0,
+# level1, phase_a and window_end.
+proc sequence_lines {{changes {}}} {
+    global centred_line
+    set lines [list $centred_line "raw clock 1e-08" "raw tmode 3e-07"]
+    for {set code 0} {$code < 4} {incr code} {
+        set rise [expr {302.5e-9 + 50e-9 + 80e-9 * $code + 0.5e-9}]
+        set fields [dict create rise $rise fall [expr {$rise + 10e-9}] \
+                        level0 [expr {$code & 1 ? 0.98 : 0.02}] level1 [expr {$code & 2 ? 0.98 : 0.02}] \
+                        phase_a [expr {30.0 + 90 * $code}] window_end {}]
+        foreach {which field value} $changes {
+            if {$which == $code} {
+                dict set fields $field $value
+            }
+        }
+        dict with fields {
+            lappend lines "raw strobe $code $rise $fall $level0 $level1"
+            set end [expr {$window_end eq "" ? max($rise, $fall) : $window_end}]
+            set span 8.2e-9
+            foreach window {a b} from [list [expr {$end - 2 * $span}] [expr {$end - $span}]] \
+                phase [list $phase_a [expr {30.0 + 90 * $code}]] {
+                set to [expr {$from + $span}]
+                lappend lines "raw phasor k${code}${window}_lo $from $to [integrals 0.8 [expr {$phase - 90}] $span]"
+                lappend lines "raw phasor k${code}${window}_ref $from $to [integrals 0.2 -90 $span]"
+            }
+        }
+    }
+    return $lines
+}
+
+test post_function_known {
+    near [dict get [run_post function [sequence_lines]] locked_codes] 4 0
+}
+
+# Each fault loses exactly one code
+test post_function_dwell_misplaced {
+    foreach {changes what} {
+        {3 rise 6.03e-07 3 fall 5.93e-07}     "swapped strobe edges"
+        {1 fall 4.53e-07}                     "a strobe two clocks wide"
+        {1 fall 4.38e-07}                     "a strobe half a clock wide"
+        {2 rise 5.23e-07 2 fall 5.33e-07 3 rise 6.03e-07 3 fall 6.13e-07}  "a dwell of 9 clocks"
+        {2 rise 5.03e-07 2 fall 5.13e-07 3 rise 5.83e-07 3 fall 5.93e-07}  "a dwell of 7 clocks"
+        {3 level0 0.02}                       "code 2 at the core in dwell 3"
+        {1 window_end 3.8e-07}                "windows of code 1 in dwell 0"
+        {3 rise -1 3 fall -1}                 "no strobe in dwell 3"
+        {0 phase_a 40}                        "code 0 unlocked"
+    } {
+        set count [dict get [run_post function [sequence_lines $changes]] locked_codes]
+        if {$count != 3} {
+            error "$what gave $count locked codes, expected 3"
+        }
+    }
+
+    # strobe 0 four or eight clocks after tmode
+    foreach tmode {3.125e-07 2.73e-07} {
+        set lines [lreplace [sequence_lines] 2 2 "raw tmode $tmode"]
+        set count [dict get [run_post function $lines] locked_codes]
+        if {$count != 3} {
+            error "tmode at $tmode s gave $count locked codes, expected 3"
+        }
+    }
+}
+
+test post_function_not_centred {
+    set lines [lreplace [sequence_lines] 0 0 "raw centre 0.9 0 0 0 0 1"]
+    near [dict get [run_post function $lines] locked_codes] 0 0
+}
+
+test post_function_bad_input_fails {
+    set lines [sequence_lines]
+    set strobe2 [lsearch -glob $lines "raw strobe 2 *"]
+    fails {run_post function [lreplace $lines $strobe2 $strobe2]} "*no strobe line for code 2*"
+    fails {run_post function [linsert $lines 1 [lindex $lines $strobe2]]} "*code 2 printed twice*"
+    fails {run_post function [lreplace $lines $strobe2 $strobe2 "raw strobe 2 5.8e-07 5.9e-07 1"]} "*needs CODE RISE FALL*"
+    fails {run_post function [lreplace $lines $strobe2 $strobe2 "raw strobe 2 5.8e-07 5.9e-07 0.02 x"]} "*garbled*"
+    fails {run_post function [lreplace $lines 1 1]} "*raw clock line*"
+    fails {run_post function [lreplace $lines 2 2 "raw tmode -1"]} "*must be positive*"
+    set window [lsearch -glob $lines "raw phasor k1b_lo *"]
+    fails {run_post function [lreplace $lines $window $window]} "*no phasor k1b_lo*"
 }
 
 # ------------------------------------------------------------------------------

@@ -6,37 +6,12 @@
 * quad1 and tmode (nodes en_src, quad0_src, quad1_src, tmode_src, each behind
 * 1 kohm here).
 
-.include ../../netlist/geoquad.spice
+.include circuit.inc
 
-* Every run of a deck takes its one maximum step, since the trapezoidal rule
-* pulls the tank by (w h)^2/12 (1.2 MHz at 5 ps, 4.8 MHz at 10 ps) and a step
-* that differs between runs moves the phase.
-.csparam tstep={tmax}
-
-* supply and bias; iref_scale moves the 50 uA bias for the corner crossings
-.param iref_scale=1
-vsup      vdd        0       {vdd}
-iiref     vdd        iref    {50u*iref_scale}
-
-* reference, -10 dBm from 50 ohm: 0.2 V peak open circuit
-.param ref_open=0.2
-vref      ref_src    0       sin(0 {ref_open} {fref})
-rref      ref_src    ref_in  50
-
-* control DAC
-vctl      ctl_src    0       pwl(0 {vdd/2})
-rctl      ctl_src    vctrl   1k
-
-* logic inputs
-ren       en_src     en      1k
-rquad0    quad0_src  quad0   1k
-rquad1    quad1_src  quad1   1k
-rtmode    tmode_src  tmode   1k
-
-xdut      vdd 0 ref_in vctrl quad0 quad1 en iref tmode lo_p lo_n pd_p pd_n  geoquad
-
-* mixer LO port and tester
-clo_p     lo_p       0       100f
-clo_n     lo_n       0       100f
-cpd_p     pd_p       0       0.5p
-cpd_n     pd_n       0       0.5p
+* Decks of several transient runs get the sequencer's normal-mode path (code
+* follows quad, strobe low), since the co-simulated sequencer serves one run.
+.subckt gq_sequencer clk rst_n tmode quad0 quad1 drive0 drive1 drive_strobe
+ecode0    drive0        0  quad0  0  1
+ecode1    drive1        0  quad1  0  1
+vstrobe   drive_strobe  0  0
+.ends gq_sequencer
