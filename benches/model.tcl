@@ -134,10 +134,13 @@ proc model::parameters {records fref} {
             error "no free-running frequency at vctrl $level V"
         }
         lappend points [list [expr {$free_hz - $fref}] [measure::window_phase $table lock${point}t]]
-        if {$point == 0} {
+        if {abs($level - [dict get $centre vcentre]) < 1e-5} {
             set centre_tank [measure::window_phase $table lock${point}t]
             set centre_lo [measure::window_phase $table lock${point}b]
         }
+    }
+    if {![info exists centre_tank]} {
+        error "model: no lock point at the centre"
     }
     lassign [measure::lock_range $points] up down inject
     dict set found lock_up_hz $up

@@ -116,8 +116,9 @@ The findings are listed in the table below.
      - minor
      - Counters clear while tmode is low, first strobe a whole dwell later,
        strobe in clock 7 of the dwell (S3), rst_n through two flops.
-     - Sequencer not built yet (signoff/pending); readback row reads after
-       the detector has settled.
+     - Row sequencer_bench (tb/gq_sequencer_tb.sv checks code order, strobe
+       timing and readback after every edge); fault late_strobe; bench
+       function checks the strobe's timing in the whole circuit.
    * - R11
      - RC moves 0.77 to 1.25 times nominal over the corners and an ideal
        staggered filter then reaches 0.98 degrees.
@@ -148,7 +149,8 @@ The findings are listed in the table below.
      - Once a block is drawn it gets its layout key in signoff/geoquad.toml,
        and every bench then simulates its extracted netlist. Until then the
        affected rows are judged on the schematic only.
-     - Not built yet: the layout rows in signoff/pending.
+     - Layout keys of gq_ppf and gq_selector in signoff/geoquad.toml; every
+       bench simulates their extracted netlists.
    * - S2
      - With a 1 % offset and a reading angle of 45.4 degrees at code 0, no
        adjacent pair lies between 45 and 135 degrees, so a good part gives no
@@ -165,7 +167,8 @@ The findings are listed in the table below.
      - minor
      - Strobe high in clock 7 of the 8-clock dwell, code stepping one clock
        after it falls.
-     - Sequencer not built yet; the rule stands in signoff/pending.
+     - Row sequencer_bench; fault late_strobe (strobe one clock late, falling
+       on the code step).
    * - S4
      - Readback tested at one control voltage can miss its largest error,
        which depends on the fine phase, and the budget left out the 1 degree
@@ -199,10 +202,11 @@ The findings are listed in the table below.
      - Every row, rerun; LVS of the drawn filter and selector
        (signoff/gq_ppf.toml, signoff/gq_selector.toml).
    * - D2
-     - gq_ppf, gq_selector and gq_vco are grids of devices with a label on
-       every pin and no wire.
+     - Every leaf is a grid of devices with a label on every pin and no
+       wire.
      - serious
-     - Redrawn as wired schematics, before any resizing.
+     - Redrawn as wired schematics, gq_ppf, gq_selector and gq_vco before
+       any resizing, the other four later with their sizes unchanged.
      - Netlist comparison with Netgen of each redrawn leaf against the one it
        replaces (doc/records.rst, section 6).
    * - D3

@@ -222,6 +222,16 @@ compares the two with Netgen and the kit's setup. It printed:
    gq_selector  netlists match uniquely  devices  47 / 47   nets  30 / 30
    gq_vco       netlists match uniquely  devices   9 / 9    nets   7 / 7
 
+The leaves gq_bias, gq_inject, gq_outamp and gq_detector were redrawn the
+same way at commit 7ad2087, and compared against commit 8fb1a80:
+
+::
+
+   gq_bias      netlists match uniquely  devices  19 / 19   nets  16 / 16
+   gq_inject    netlists match uniquely  devices  10 / 10   nets   9 / 9
+   gq_outamp    netlists match uniquely  devices  13 / 13   nets  11 / 11
+   gq_detector  netlists match uniquely  devices  26 / 26   nets  18 / 18
+
 7. Corner crossings
 -------------------
 
@@ -338,4 +348,150 @@ runs it at tt. The sigma of each step is given in the table below.
      - 0.184
 
 The limit of each row is a sigma of 1.5 degrees.
+
+9. Real-number model
+--------------------
+
+Bench model (benches/model.tcl) was run at every corner and channel. At
+each it centres the assembled core, measures the free-running frequency at
+four more control voltages 35 MHz apart and the locked phase at the centre
+and 35 MHz each side, from which the model's tuning curve and lock range
+each side are taken (Adler's relation). The model then gives the control
+voltages of -40 and +40 degrees of fine phase, the transistors are run at
+seven settings between them, and the model's fine phase is compared with
+theirs. The four codes in test mode give the quadrant errors, the swing
+and the detector's gain, theta_det and offset. CI runs the same bench at
+2.44 GHz only.
+
+The centring control voltage (the calibration table), the control voltages
+of -40 and +40 degrees, the fine-phase gain at the centre and the lock range
+below and above the reference come from the model; the agreement compares
+it with the transistors at the seven settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Channel (GHz)
+     - Centre vctrl (V)
+     - vctrl for -40 to +40 deg (V)
+     - Span (mV)
+     - Gain (deg/mV)
+     - Lock range below, above (MHz)
+     - Agreement (deg)
+   * - tt
+     - 2.40
+     - 0.568
+     - 0.509 to 0.626
+     - 118
+     - 0.635
+     - 86.3, 86.3
+     - 0.45
+   * - tt
+     - 2.44
+     - 0.610
+     - 0.553 to 0.667
+     - 113
+     - 0.659
+     - 83.2, 80.5
+     - 0.68
+   * - tt
+     - 2.48
+     - 0.653
+     - 0.597 to 0.711
+     - 114
+     - 0.658
+     - 80.2, 75.4
+     - 0.79
+   * - ss_cold
+     - 2.40
+     - 0.474
+     - 0.393 to 0.553
+     - 161
+     - 0.469
+     - 93.8, 95.5
+     - 0.81
+   * - ss_cold
+     - 2.44
+     - 0.525
+     - 0.449 to 0.604
+     - 155
+     - 0.485
+     - 92.4, 90.2
+     - 0.46
+   * - ss_cold
+     - 2.48
+     - 0.578
+     - 0.503 to 0.662
+     - 159
+     - 0.475
+     - 89.8, 84.9
+     - 1.08
+   * - ff_hot
+     - 2.40
+     - 0.698
+     - 0.655 to 0.741
+     - 86
+     - 0.870
+     - 88.4, 85.9
+     - 0.31
+   * - ff_hot
+     - 2.44
+     - 0.729
+     - 0.688 to 0.772
+     - 84
+     - 0.890
+     - 83.3, 78.9
+     - 0.81
+   * - ff_hot
+     - 2.48
+     - 0.762
+     - 0.722 to 0.806
+     - 85
+     - 0.878
+     - 77.8, 73.1
+     - 0.96
+
+The parameters of the test-mode codes at 2.44 GHz are given in the table
+below. A reading is gain cos(phase + theta_det) + offset, where phase is
+that of lo_p - lo_n against the reference; the quadrant errors are the
+phases of codes 1, 2 and 3 against 90, 180 and 270 degrees from code 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - theta_det (deg)
+     - Gain (V)
+     - Offset (mV)
+     - Quadrant errors (deg)
+     - Swing (Vppd)
+   * - tt
+     - -160.2
+     - 0.401
+     - -15.3
+     - 0.87, -0.23, 0.89
+     - 1.079 to 1.085
+   * - ss_cold
+     - -164.0
+     - 0.447
+     - -16.2
+     - -1.61, -0.27, -1.60
+     - 0.887 to 0.895
+   * - ff_hot
+     - -161.8
+     - 0.324
+     - -6.8
+     - -0.38, -0.26, -0.36
+     - 0.950 to 0.955
+
+The model's fine phase against vctrl (lines) and the transistors' at the
+seven settings (points) are plotted in plots/fine_phase.png for each corner
+and channel.
+
+The detector's reading against the LO phase at tt and 2.44 GHz, the model's
+curve and the transistors' four codes, is plotted in plots/detector.png.
+
+The LO in each code at tt and 2.44 GHz, each window moved by whole
+reference periods onto that of code 0, is plotted in plots/lo_codes.png.
 

@@ -31,10 +31,11 @@ module gq_analog (
     // Parameters
     // -------------------------------------------------------------------------
 
-    // Defaults from benches/model.tcl at tt, 2.44 GHz, on the schematic with
-    // the extracted filter and selector (signoff sim, see doc/records.rst)
-    real lock_up_hz     = 81.7e6;    // lock range, free-running above the reference
-    real lock_down_hz   = 84.2e6;    // lock range, free-running below the reference
+    // Defaults from benches/model.tcl at tt and 2.44 GHz in make records, on
+    // the schematic with the extracted filter and selector (doc/records.rst,
+    // section 9)
+    real lock_up_hz     = 80.5e6;    // lock range, free-running above the reference
+    real lock_down_hz   = 83.2e6;    // lock range, free-running below the reference
     real inject_deg     = 20.6;      // tank against the reference at zero detuning
     real path_deg       = 124.6;     // lo_p - lo_n against the tank, code 0
     real quad_error_deg [4] = '{0.0, 0.87, -0.23, 0.89};

@@ -554,20 +554,23 @@ foreach corner $corners {
             }
         }
         puts $handle "\n"
-        lappend titles "[string map {_ \\\\_} $corner] [format %.2f [expr {$channel / 1e9}]]"
+        lappend titles "$corner [format %.2f [expr {$channel / 1e9}]]"
     }
 }
 close $handle
+# colour a channel, dash a corner
 set plot_lines {}
 set index 0
 foreach title $titles {
-    set colour [expr {$index / 2 + 1}]
-    lappend plot_lines "'$data' index $index with lines lc $colour title '$title'"
-    lappend plot_lines "'$data' index [expr {$index + 1}] with points pt 7 lc $colour notitle"
+    set curve [expr {$index / 2}]
+    set colour [lindex {"#1f5fbf" "#2a9d3a" "#c0392b"} [expr {$curve % 3}]]
+    set dash [expr {$curve / 3 + 1}]
+    lappend plot_lines "'$data' index $index with lines lc rgb '$colour' dt $dash lw 1.5 title '$title'"
+    lappend plot_lines "'$data' index [expr {$index + 1}] with points pt 7 ps 0.8 lc rgb '$colour' notitle"
     incr index 2
 }
 set plot [file join doc plots fine_phase.png]
-exec gnuplot -e "set terminal png size 720,440; set output '$plot'; set xlabel 'vctrl (V)';\
+exec gnuplot -e "set terminal pngcairo noenhanced size 760,460; set output '$plot'; set xlabel 'vctrl (V)';\
                  set ylabel 'fine phase (deg)'; set grid; set key outside right;\
                  plot [join $plot_lines {, }]"
 line "The model's fine phase against vctrl (lines) and the transistors' at the"
@@ -595,8 +598,8 @@ foreach textline [split [read $log] "\n"] {
 }
 close $log
 set plot [file join doc plots detector.png]
-exec gnuplot -e "set terminal png size 640,400; set output '$plot'; set xlabel 'phase of lo\\_p - lo\\_n against ref\\_in (deg)';\
-                 set ylabel 'pd\\_p - pd\\_n (V)'; set grid; set xrange \[-180:180\]; set samples 361;\
+exec gnuplot -e "set terminal png noenhanced size 640,400; set output '$plot'; set xlabel 'phase of lo_p - lo_n against ref_in (deg)';\
+                 set ylabel 'pd_p - pd_n (V)'; set grid; set key bottom right; set xrange \[-180:180\]; set samples 361;\
                  plot [dict get $parameters det_gain]*cos((x + [dict get $parameters theta_det])*pi/180) + [dict get $parameters det_offset] title 'model, tt',\
                  '$data' with points pt 7 title 'transistors, four codes'"
 line "The detector's reading against the LO phase at tt and 2.44 GHz, the model's"
@@ -631,8 +634,8 @@ for {set code 0} {$code < 4} {incr code} {
 close $output
 close $handle
 set plot [file join doc plots lo_codes.png]
-exec gnuplot -e "set terminal png size 640,400; set output '$plot'; set xlabel 'time (ns)';\
-                 set ylabel 'lo\\_p - lo\\_n (V)'; set grid; set key outside right;\
+exec gnuplot -e "set terminal png noenhanced size 640,400; set output '$plot'; set xlabel 'time (ns)';\
+                 set ylabel 'lo_p - lo_n (V)'; set grid; set key outside right;\
                  plot '$data' index 0 using 1:2 with lines title 'code 0', '' index 1 using 1:2 with lines title 'code 1',\
                  '' index 2 using 1:2 with lines title 'code 2', '' index 3 using 1:2 with lines title 'code 3',\
                  '' index 0 using 1:3 with lines dt 2 lc black title 'reference x 2'"

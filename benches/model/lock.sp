@@ -4,9 +4,9 @@
 *
 * Read in after the corner's header, the cells and the core stand, with fref
 * and tmax given. Prints the centre and the free-running frequency at four
-* more control voltages 35 MHz apart, then holds vctrl at the centre and at
-* the nearer point each side with the reference on, and prints the tank and
-* LO phases at each.
+* more control voltages 35 MHz apart, then holds vctrl at the nearer point
+* below, the centre and the nearer point above with the reference on, and
+* prints the tank and LO phases at each.
 
 ven       en_src     0  {vdd}
 vcode0    code0_src  0  0
@@ -40,18 +40,19 @@ if centred gt 0
     echo "raw tuning $&v_next $&free_hz $&free_vppd"
   end
 
-  * locked at the centre and 35 MHz each side
+  * locked 35 MHz below the centre, at the centre and 35 MHz above, so that
+  * no step crosses both sides
   setplot const
   let levels = vector(3)
-  let levels[0] = vcentre
-  let levels[1] = vcentre - 35e6/slope
+  let levels[0] = vcentre - 35e6/slope
+  let levels[1] = vcentre
   let levels[2] = vcentre + 35e6/slope
-  let onset = 15n
-  let dwell = 25n
+  let onset = 10n
+  let dwell = 30n
   setplot
   alter @vref[sin] = [ 0 $&ref_peak $&fref ]
   .include ../lib/stair.inc
-  tran $&tstep 90n 0 $&tstep
+  tran $&tstep 100n 0 $&tstep
   let point = 0
   while point lt 3
     let level_now = levels[point]
