@@ -14,14 +14,65 @@ VCO, injection-locked to the array's common reference, sets the fine phase
 through its control voltage. A two-stage RC-CR polyphase filter and a
 current-steering selector add the quadrant, 90 degrees a code, and a limiting
 amplifier drives the mixer's LO port. In test mode a Gilbert-cell detector
-mixes the LO with the reference, so the phase can be read as a DC voltage.
+mixes the LO with the reference, and a small sequencer steps the four codes
+and strobes the tester, so the phase can be read as a DC voltage.
 
-The polyphase filter and the selector are drawn, and every figure of the
-characteristics comes from simulations in which those two blocks are their
-extracted layouts and every other block its schematic. The run that made each
-figure is named beside it.
+Both selector pairs stay biased in every code, and the code only steers each
+pair's current through cascodes (straight, crossed or dumped to VDD). Every
+polyphase output therefore sees the same load in every code, and the
+quadrature error does not depend on the code.
 
-2. Operating conditions
+The polyphase filter and the selector are drawn, and every transistor figure
+below comes from simulations in which those two blocks are their extracted
+layouts (capacitance only) and every other block its schematic, with
+estimated loads for the undrawn wires. A real-number SystemVerilog model of
+the whole part takes its parameters from block simulations at each corner and
+is held to the transistors within 3 degrees of fine phase. The run that made
+each figure is named beside it.
+
+2. Block diagram
+----------------
+
+The blocks and their signals are drawn below.
+
+::
+
+   ref_in --+--> inject --> vco + coil --> ppf --> selector + coil --> outamp --+--> lo_p, lo_n
+    50 ohm  |                ^ vctrl       I, Q     ^ code[1:0]                 |    (100 fF each)
+            +--------------------------------------> detector <----------------+--> pd_p, pd_n
+   clk, rst_n, tmode, quad[1:0] --> sequencer --> code[1:0], strobe
+   iref, en --> bias --> every tail
+
+3. Ports
+--------
+
+The ports of the top level, geoquad, are listed below. Logic levels are 0 and
+VDD.
+
+=============  =========  =====================================================
+Port           Direction  Description
+=============  =========  =====================================================
+vdd, vss       supply     1.62 to 1.98 V
+ref_in         input      reference, 2.40 to 2.48 GHz, -10 dBm from 50 ohm,
+                          terminated on chip
+vctrl          input      fine-phase control, 0 to VDD, from a DAC of at most
+                          1 kohm
+quad0, quad1   input      quadrant code in normal mode
+en             input      enable; low turns every tail off
+iref           input      50 uA bias current into the pin
+tmode          input      test mode: powers the detector and hands the code to
+                          the sequencer
+clk            input      sequencer clock, at most 100 MHz
+rst_n          input      sequencer reset, asynchronous, low active
+lo_p, lo_n     output     LO to the mixer, 100 fF per side
+pd_p, pd_n     output     detector output, valid in test mode
+strobe         output     high in the clock in which the tester reads pd
+=============  =========  =====================================================
+
+The quadrant code quad1 quad0 = 00, 01, 10, 11 steps the LO by +90 degrees a
+code.
+
+4. Operating conditions
 -----------------------
 
 The conditions over which every characteristic holds are listed below.
@@ -35,26 +86,25 @@ Reference ref_in             2.40 to 2.48 GHz, -10 dBm           50 ohm source, 
 Control vctrl                0 to vdd                            DAC of at most 1 kohm
 Bias iref                    50 uA into the pin
 LO load                      100 fF per side
+Sequencer clock clk          at most 100 MHz
 ===========================  ==================================  =========
 
-3. Ports
---------
-
-The ports of the top level are listed in README.md, section 2. The quadrant
-code quad1 quad0 = 00, 01, 10, 11 steps the LO by +90 degrees a code.
-
-4. Characteristics
+5. Characteristics
 ------------------
 
 The characteristics below are the rows of the specification, the project's
 own rows (mode_change, detector_offset, selector_stress) and the rows of the
 drawn blocks (ppf_quadrature, selector_step), each with its worst figure at
-each corner, from `signoff run` in CI on a clean clone of commit 19a262e. In
-the whole-circuit benches the polyphase filter and the selector are simulated
-from their extracted layouts (capacitance only) and every other block from its
+each corner, from `signoff run` in CI on a clean clone of commit 6991b5b,
+which ended SIGNOFF PASS on all three configurations. In the transistor
+benches the polyphase filter and the selector are simulated from their
+extracted layouts (capacitance only) and every other block from its
 schematic; ppf_quadrature and selector_step come from the extracted block
-alone (signoff/gq_ppf.toml, signoff/gq_selector.toml). A dash is a corner at
-which the row is not run. Units are those of the limit.
+alone (signoff/gq_ppf.toml, signoff/gq_selector.toml). model_agreement
+compares the real-number model with those transistor runs. The sequencer's
+rows come from Icarus and from the stock OpenROAD flow, whose figures are
+those of its own slow and fast corners, printed in the tt column. A dash is a
+corner at which the row is not run. Units are those of the limit.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +124,7 @@ which the row is not run. Units are those of the limit.
      - -
      - function_tt
    * - function_corners
-     - test mode, 2.44 GHz, four codes
+     - test mode, 2.44 GHz, codes from the sequencer
      - at least 4 codes
      - 4
      - 4
@@ -90,22 +140,22 @@ which the row is not run. Units are those of the limit.
    * - fine_range
      - 2.40 and 2.48 GHz, each side of centre
      - at least 50 deg
-     - 65.3
+     - 65.2
      - 57.8
      - 62
      - finerange
    * - linearity
      - 2.44 GHz, seven settings over +-40 deg
      - at most 5 deg
-     - 0.647
-     - 0.743
-     - 0.622
+     - 0.646
+     - 0.744
+     - 0.621
      - linearity
    * - quadrant_step
      - 2.40 and 2.48 GHz, centre
      - at most 4 deg
      - 1.11
-     - 1.44
+     - 1.45
      - 0.498
      - quadrant
    * - quadrant_sigma_01
@@ -146,23 +196,23 @@ which the row is not run. Units are those of the limit.
    * - swing_flatness
      - four codes
      - at most 1 dB
-     - 0.0547
-     - 0.133
-     - 0.0495
+     - 0.0544
+     - 0.132
+     - 0.0493
      - quadrant
    * - settling_code
      - 50 ns after a code step
      - at most 2 deg
-     - 0.0105
-     - 0.00672
-     - 0.0227
+     - 0.0107
+     - 0.00713
+     - 0.0225
      - settling
    * - settling_control
      - 50 ns after vctrl from -40 to +40 deg
      - at most 2 deg
      - 0.0261
-     - 0.00816
-     - 0.00945
+     - 0.00828
+     - 0.00936
      - settling
    * - readback
      - centre and fine phases of +-45 deg
@@ -181,7 +231,7 @@ which the row is not run. Units are those of the limit.
    * - fine_range_stretch
      - as fine_range (stretch)
      - at least 55 deg
-     - 65.3
+     - 65.2
      - 57.8
      - 62
      - finerange
@@ -192,6 +242,48 @@ which the row is not run. Units are those of the limit.
      - 2.18
      - 1.96
      - linearity
+   * - model_agreement
+     - 2.44 GHz, seven settings over +-40 deg, model against transistors
+     - at most 3 deg
+     - 0.684
+     - 0.457
+     - 0.806
+     - model
+   * - sequencer_bench
+     - Icarus, sequencer driving the model in test mode
+     - no failure
+     - 0
+     - -
+     - -
+     - sequencer
+   * - sequencer_reset
+     - Icarus, 32 reset cases
+     - no unknown output
+     - 0
+     - -
+     - -
+     - sequencer
+   * - sequencer_setup_slack
+     - stock flow, sky130hd slow and fast, 5 % derate, 100 MHz
+     - at least 0 ns
+     - 3.9
+     - -
+     - -
+     - flow
+   * - sequencer_hold_slack
+     - stock flow, sky130hd slow and fast, 5 % derate
+     - at least 0 ns
+     - 0.157
+     - -
+     - -
+     - flow
+   * - sequencer_violations
+     - routed, DRC, antenna and unrouted nets
+     - none
+     - 0
+     - -
+     - -
+     - flow
    * - mode_change
      - same code and vctrl, both modes
      - at most 1 deg
@@ -202,9 +294,9 @@ which the row is not run. Units are those of the limit.
    * - selector_stress
      - highest out_p, out_n
      - at most 1.98 V
-     - 1.71
-     - 1.48
-     - 1.93
+     - 1.7
+     - 1.49
+     - 1.9
      - quadrant
    * - detector_offset
      - sigma of 30 mismatch samples, tt, 2.44 GHz, over the peak
@@ -228,31 +320,85 @@ which the row is not run. Units are those of the limit.
      - 0.528
      - selector_step (gq_selector.toml)
 
-The rows of the real-number model (model_agreement) and of the test sequencer
-have no figure yet, because neither is built.
+6. Fine phase and calibration
+-----------------------------
 
-5. Fine phase
--------------
+The fine phase follows vctrl through the injection-locked VCO. Raising vctrl
+raises the free-running frequency f0, and while f0 lies within the lock range
+of the reference the LO phase moves as
 
-The fine phase follows the control voltage through the injection-locked VCO.
-The centre, where the free-running frequency of the assembled circuit equals
-the reference, is found for each part and channel by a search on vctrl with
-the reference held at zero; the benches do the same within 0.5 MHz. The
-control slope is positive: raising vctrl raises the free-running frequency.
-The varactors tune between about 0.3 and 0.9 V of vctrl, so the centring
-vctrl of every corner and channel lies in that span, and the tuning curve is
-flat outside it (doc/records.rst, section 1).
+    sin(phase - phase_centre) = (f0(vctrl) - fref) / lock
 
-6. Test mode and readback
+where lock is the lock range on the side on which f0 lies (73 to 96 MHz).
+The phase is near linear in vctrl within about +-45 degrees. The varactors
+tune between about 0.3 and 0.9 V of vctrl, so the centring vctrl of every
+corner and channel lies in that span (doc/records.rst, section 1, and
+plots/tuning.png).
+
+The centre of a part and channel is the vctrl at which the free-running
+frequency equals the reference. It is found with the reference held at zero
+(the injection pair biased but injecting nothing): vctrl is moved by a secant
+search until the free-running frequency of lo_p - lo_n lies within 0.5 MHz of
+the channel. A part whose centre lies outside 0 to VDD, or whose oscillator
+does not run freely there, is rejected. The fine phase is then set about that
+centre with the gain below, and the quadrant code adds 90 degrees a code.
+
+The centring vctrl, the vctrl that sets -40 and +40 degrees and the gain at
+the centre of each corner and channel are given in the table below. They come
+from the real-number model with its parameters from bench model at that
+corner and channel (make records at commit 6991b5b, schematic with the
+extracted filter and selector; doc/records.rst, section 9), and the last
+column is the model's largest difference from the transistors at seven
+settings between -40 and +40 degrees.
+
+=======  =======  ========  ==============  ========  ========  =========
+Corner   Channel  Centre    vctrl for -40   Span      Gain      Agreement
+         (GHz)    vctrl     to +40 deg (V)  (mV)      (deg/mV)  (deg)
+                  (V)
+=======  =======  ========  ==============  ========  ========  =========
+tt       2.40     0.568     0.509 to 0.626  118       0.635     0.45
+tt       2.44     0.610     0.553 to 0.667  113       0.659     0.68
+tt       2.48     0.653     0.597 to 0.711  114       0.658     0.79
+ss_cold  2.40     0.474     0.393 to 0.553  161       0.469     0.81
+ss_cold  2.44     0.525     0.449 to 0.604  155       0.485     0.46
+ss_cold  2.48     0.578     0.503 to 0.662  159       0.475     1.08
+ff_hot   2.40     0.698     0.655 to 0.741  86        0.870     0.31
+ff_hot   2.44     0.729     0.688 to 0.772  84        0.890     0.81
+ff_hot   2.48     0.762     0.722 to 0.806  85        0.878     0.96
+=======  =======  ========  ==============  ========  ========  =========
+
+The lock range below and above the reference, from the same runs, is 73 to
+96 MHz, the least (73 MHz above) at ff_hot and 2.48 GHz.
+
+The fine phase against vctrl at each corner and band edge is plotted in
+plots/fine_phase.png, the model's curves as lines and the transistors' seven
+settings as points.
+
+.. image:: plots/fine_phase.png
+
+7. Quadrant and LO
+------------------
+
+The LO in each code, at tt and 2.44 GHz, is plotted in plots/lo_codes.png
+(make records at commit 6991b5b, schematic with the extracted filter and
+selector). Each code's window has been moved by whole reference periods onto
+that of code 0, so the four traces stand 90 degrees apart against the
+reference drawn dashed.
+
+.. image:: plots/lo_codes.png
+
+8. Test mode and readback
 -------------------------
 
 With tmode high the detector is powered and its dummy is turned off, so the LO
-load, and with it the LO phase, stays the same in both modes. The tester reads
-pd_p - pd_n at each of the four codes, V_0 to V_3, once the detector has
-settled (its output filter has a 5 ns time constant, and its bias settles
-within an 80 ns dwell after tmode rises). The reading of code k is
+load, and with it the LO phase, stays the same in both modes (row
+mode_change). The sequencer then steps the four codes with a dwell of 80 ns at
+100 MHz, and the tester reads pd_p - pd_n while strobe is high, once in each
+code, V_0 to V_3. The detector's output filter has a 5 ns time constant, and
+the first strobe comes a whole dwell after tmode rises, by which time the
+detector's bias has settled. The reading of code k is
 
-    V_k = A cos(phi_k + theta_det)
+    V_k = A cos(phi_k + theta_det) + offset
 
 where phi_k is the phase of lo_p - lo_n against the reference at code k and
 theta_det is the detector's own path delay, a design constant:
@@ -268,23 +414,170 @@ degrees is used, the lower k on a tie, and the phase at code k is
 wrapped to (-180, 180]. The nearest-90 rule always gives a pair, where a fixed
 window of 45 to 135 degrees can give none once the detector has an offset.
 Readings taken this way agree with the normal-mode phase within the figure of
-the readback row above, at the centre and at fine phases of -45 and +45
-degrees.
+the readback row, at the centre and at fine phases of -45 and +45 degrees.
 
-7. Known limits of this release
+The detector's figures at 2.44 GHz, from bench model at each corner (make
+records at commit 6991b5b, schematic with the extracted filter and selector),
+are given in the table below. theta_det spreads by 3.8 degrees over the
+corners, about the design constant of -162 degrees. The offset in the table
+is that of the design, without mismatch; its mismatch sigma is the row
+detector_offset.
+
+=======  ===============  ========  ===========
+Corner   theta_det (deg)  A (V)     Offset (mV)
+=======  ===============  ========  ===========
+tt       -160.2           0.401     -15.3
+ss_cold  -164.0           0.447     -16.2
+ff_hot   -161.8           0.324     -6.8
+=======  ===============  ========  ===========
+
+The readings against the LO phase at tt and 2.44 GHz are plotted in
+plots/detector.png: the model's curve and the transistors' four codes.
+
+.. image:: plots/detector.png
+
+9. Test sequencer
+-----------------
+
+The sequencer (rtl/gq_sequencer.sv) is synthesised in sky130_fd_sc_hd. In
+normal mode (tmode low) quad[1:0] passes straight through to the selector,
+and its counters are held clear. In test mode it steps the code 0, 1, 2, 3 and
+round again, holding each for 8 clocks. Counting the clocks of a dwell from 1
+after the code steps, strobe is high in clock 7 and the code steps at the end
+of clock 8, one clock after strobe falls, so the tester reads a detector that
+has had six clocks to settle and that is not yet moving. The first dwell
+starts with the first clock edge after tmode rises. rst_n clears the counters
+at once and is released through two flip-flops.
+
+The sequencer's timing is given in the table below, in clocks of at most
+100 MHz, counted from the clock edge at which the code steps.
+
+===========================================  =====================
+Event                                        Clock
+===========================================  =====================
+code takes its value                         edge 0
+strobe rises                                 edge 6
+strobe falls                                 edge 7
+code steps to the next (3 to 0)              edge 8
+first edge after tmode rises                 counts as edge 1
+tmode falls                                  code follows quad at
+                                             once, counters clear
+rst_n falls                                  code 0, strobe low at
+                                             once
+rst_n rises                                  counting from the
+                                             third edge
+===========================================  =====================
+
+The sequencer synthesises to 25 cells, 8 of them flip-flops, and is placed
+and routed by the stock flow in a 60 by 60 um die. In the CI run of commit
+6991b5b (bench flow, scripts/flow.tcl) the worst setup slack at 100 MHz with a
+5 % derate was 3.90 ns, at the slow corner (ss, 1.60 V, 100 C), on the path
+from tmode through the code's multiplexer to the code output, and the worst
+hold slack 0.157 ns, at the fast corner (ff, 1.95 V, -40 C), between the two
+reset flip-flops. The routed block had no DRC, antenna or unrouted net. The
+inputs were given 2 ns of input delay and the outputs 2 ns of output delay;
+rst_n has a bound of half a period to its first flip-flop and no removal
+check, since it is released through its own two flip-flops.
+
+10. Start-up and supply current
 -------------------------------
 
-The items below are open. They are listed with their reasons in
-signoff/pending.
+The oscillator starts with injection off. From en rising, the loaded tank
+reaches 0.6 Vppd in 11.1 ns at tt, 10.5 ns at ss_cold and 12.3 ns at ff_hot
+(row startup, CI run of commit 6991b5b), with a seeded noise current sized
+from .noise standing in for the devices' noise, which a transient omits.
 
-- The test sequencer is not built. The benches drive the code and take the
-  readings from their own sources.
-- The real-number model is not built, so the model agreement row has no
-  figure.
+The supply current with the part locked at the centre of 2.44 GHz is given
+below, from bench model in the same CI run. In test mode the detector's tail
+of 0.8 mA is on and its dummy's tail of 1.1 mA off, so the part draws about
+0.15 mA less than in normal mode.
+
+=======  ==================  ================
+Corner   Normal mode (mA)    Test mode (mA)
+=======  ==================  ================
+tt       10.84               10.70
+ss_cold  10.07               9.93
+ff_hot   11.39               11.23
+=======  ==================  ================
+
+With en low every tail is off and the outputs rest at their DC levels.
+
+11. Real-number model
+---------------------
+
+model/gq_analog.sv is a real-number model of the analog core and
+model/geoquad.sv puts it together with the sequencer's RTL, with the ports of
+geoquad (real for the analog ones). It finds the reference's frequency and
+phase from the rising zero crossings of ref_in, takes the free-running
+frequency from a tuning curve, and integrates Adler's equation
+
+    d(phase)/dt = 2 pi (f0(vctrl) - fref) - 2 pi lock sin(phase)
+
+with the lock range of the side the phase is on, which gives both the locked
+phase and its first-order settling. The quadrant adds 90 degrees a code plus
+that code's quadrant error, the LO has each code's swing, and in test mode the
+detector's output is A cos(phase + theta_det) + offset behind a 5 ns filter.
+The model leaves out noise, amplitude dynamics (the LO is at full swing
+whenever en is high), harmonics, the supply current, the bias's dependence on
+iref and vdd, the vctrl input's RC, the mode-change shift and the detector's
+nonlinearity.
+
+Its parameters come from bench model (benches/model.tcl), which CI runs at
+every corner on the core with the drawn blocks extracted. The bench centres
+the core, measures the free-running frequency at four more control voltages
+35 MHz apart (the tuning curve), locks the core at the centre and 35 MHz each
+side (the lock range each side, through Adler's relation), and reads the four
+codes in test mode (quadrant errors, swing, A, theta_det and the offset). The
+model then gives the control voltages of -40 and +40 degrees, the transistors
+are run at seven settings between them, and model.agree_deg is the largest
+difference between the two fine phases. A parameter file written by the bench
+is read with +model=FILE; without it the model takes its tt defaults.
+
+In the CI run of commit 6991b5b the model agreed with the transistors within
+0.684 degree at tt, 0.457 at ss_cold and 0.806 at ff_hot, at 2.44 GHz; the
+records give at most 1.08 degrees over every corner at 2.40, 2.44 and 2.48
+GHz (section 6). The model is compiled with the sequencer's RTL, for example
+
+    iverilog -g2012 rtl/gq_sequencer.sv model/gq_analog.sv model/geoquad.sv bench.sv
+
+and tb/gq_sequencer_tb.sv is a bench that drives it.
+
+12. Layout
+----------
+
+The polyphase filter and the selector are drawn in Magic by layout/gq_ppf.tcl
+and layout/gq_selector.tcl, which place the kit's devices through its device
+generators. The filter's legs are placed with four-fold rotational symmetry
+and dummies at the ends, and the selector's input pairs are common-centroid
+with dummies, with routes of equal length from the filter's outputs. Both pass
+DRC (the kit's KLayout deck and Magic's full rules) and LVS against their
+schematics in CI.
+
+.. image:: plots/gq_ppf_layout.png
+
+.. image:: plots/gq_selector_layout.png
+
+13. Known limits of this release
+--------------------------------
+
+The items below are known limits of this release. None of them misses a
+row.
+
 - Only the polyphase filter and the selector are drawn. The bias, VCO,
   injection, output amplifier and detector are simulated from their
   schematics, with estimated loads for their wires.
+- The sequencer acts during the run in bench function only, co-simulated by
+  Icarus. Icarus serves one transient run in an ngspice process, so the
+  benches of several runs take the sequencer's normal-mode path (the code
+  follows quad) as a controlled source, and the readback bench drives the
+  analog core's code with 25 ns dwells, shorter than the sequencer's 80 ns
+  (doc/notes.rst, note 28).
+- The sequencer's timing is judged by the flow script's own timing runs on
+  the flow's slow and fast corners, not by a sign-off configuration of kind
+  block.
 - At the crossing ss, 1.62 V and 85 C the LO swing reads 0.560 Vppd at 2.48
   GHz (doc/records.rst, section 7, schematic with the extracted filter and
   selector): inside the 0.5 Vppd of the specification, short of the design's
   own 0.6 Vppd aim.
+- Even at its 5 ps step the fine range reads 0.54 degree more than at 2.5 ps
+  at tt and 2.48 GHz (doc/records.rst, section 4).

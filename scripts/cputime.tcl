@@ -4,8 +4,8 @@
 #
 # usage: tclsh scripts/cputime.tcl RUN_FOLDER
 # Each run folder's time is taken from its deck's write to its log's last
-# write; every ngspice run is one thread, so this is its CPU time when the
-# machine is not oversubscribed.
+# write (a command bench's, from its command line's); every ngspice run is one
+# thread, so this is its CPU time when the machine is not oversubscribed.
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh scripts/cputime.tcl RUN_FOLDER"
@@ -26,6 +26,11 @@ foreach bench [lsort [glob -nocomplain -type d -directory $spec *]] {
     foreach run [glob -nocomplain -type d -directory $bench *] {
         set deck [file join $run run.sp]
         set log [file join $run run.log]
+        if {![file exists $deck]} {
+            # a command bench: from its command line's write to its log's
+            set deck [file join $run command.log.cmd]
+            set log [file join $run command.log]
+        }
         if {[file exists $deck] && [file exists $log]} {
             incr runs
             incr seconds [expr {[file mtime $log] - [file mtime $deck]}]

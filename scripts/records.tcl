@@ -492,9 +492,8 @@ line "it with the transistors at the seven settings."
 line ""
 table {Corner {Channel (GHz)} {Centre vctrl (V)} {vctrl for -40 to +40 deg (V)} {Span (mV)} {Gain (deg/mV)} {Lock range below, above (MHz)} {Agreement (deg)}} $rows
 
-set rows {}
-foreach corner $corners {
-    set run [model_run $modelled $corner 2.44e9]
+# the NAME VALUE lines of a run's model.params, as a dict
+proc model_parameters {run} {
     set parameters [dict create]
     set handle [open [file join $run model.params]]
     foreach textline [split [read $handle] "\n"] {
@@ -503,6 +502,13 @@ foreach corner $corners {
         }
     }
     close $handle
+    return $parameters
+}
+
+set rows {}
+foreach corner $corners {
+    set run [model_run $modelled $corner 2.44e9]
+    set parameters [model_parameters $run]
     set swings [lmap code {0 1 2 3} {dict get $parameters swing$code}]
     lappend rows [list $corner [format %.1f [dict get $parameters theta_det]] \
                       [format %.3f [dict get $parameters det_gain]] \
@@ -589,14 +595,7 @@ foreach record [measure::records $records reading] {
     puts $handle "[measure::window_phase $table_phasors t[expr {int($code)}]] $reading"
 }
 close $handle
-set parameters [dict create]
-set log [open [file join $run model.params]]
-foreach textline [split [read $log] "\n"] {
-    if {[regexp {^(\w+) (\S+)$} $textline -> name value]} {
-        dict set parameters $name $value
-    }
-}
-close $log
+set parameters [model_parameters $run]
 set plot [file join doc plots detector.png]
 exec gnuplot -e "set terminal png noenhanced size 640,400; set output '$plot'; set xlabel 'phase of lo_p - lo_n against ref_in (deg)';\
                  set ylabel 'pd_p - pd_n (V)'; set grid; set key bottom right; set xrange \[-180:180\]; set samples 361;\

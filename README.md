@@ -6,8 +6,9 @@ across 2.40 to 2.48 GHz from a single 1.8 V supply. The fine phase comes from
 an LC VCO injection-locked to the array's common reference and detuned by its
 control voltage; a two-stage RC-CR polyphase filter and a current-steering
 selector pick the quadrant. In test mode a Gilbert-cell detector mixes the
-output with the reference, so a production tester can read each element's
-phase as a DC voltage.
+output with the reference and a small sequencer steps the four codes, so a
+production tester can read each element's phase as a DC voltage. The
+datasheet is doc/datasheet.rst.
 
 ## 1. Design
 
@@ -15,7 +16,8 @@ phase as a DC voltage.
  ref_in ──┬──> inject ──> vco + coil ──> ppf (2 stages) ──> selector + load coil ──> outamp ──┬──> lo_p, lo_n
   50 ohm  │                 ^ vctrl          I+ Q+ I- Q-        ^ quad[1:0]                    │    (100 fF each)
           └─────────────────────────────────────────────> detector <──────────────────────────┘──> pd_p, pd_n
- iref, en ──> bias ──> every tail                                ^ tmode
+ clk, rst_n, tmode, quad[1:0] ──> sequencer ──> code[1:0], strobe
+ iref, en ──> bias ──> every tail
 ```
 
 The selector is what sets the design apart. Both of its input pairs stay
@@ -41,16 +43,14 @@ the levels above are hand-written SPICE.
 | gq_vco | xschem/gq_vco.sch | cross-coupled nfet_01v8 pair, 4.4 mA PMOS source into the coil centre tap, cap_var_lvt varactors with their gates on the tank and n-wells on vctrl |
 | gq_inject | xschem/gq_inject.sch | 50 ohm termination (three 150 ohm legs), MIM coupling, NMOS pair onto the tank at 1.5 mA |
 | gq_ppf | xschem/gq_ppf.sch, layout/gq_ppf.tcl | two-stage RC-CR filter in res_high_po_2p85 and cap_mim_m3_1, 884 ohm and 88 fF, then 713 ohm and 76 fF |
-| gq_selector | xschem/gq_selector.sch, layout/gq_selector.tcl | two always-biased input pairs with AC-coupled gates, twelve steering cascodes, decoder of quad[1:0] |
+| gq_selector | xschem/gq_selector.sch, layout/gq_selector.tcl | two always-biased input pairs with AC-coupled gates, twelve steering cascodes, decoder of the code |
 | gq_outamp | xschem/gq_outamp.sch | AC-coupled limiting NMOS pair, resistive loads |
 | gq_detector | xschem/gq_detector.sch | Gilbert cell on a 0.8 mA tail, 5 ns output filter, a switched dummy of the same gate load on lo_p and lo_n |
 | gq_analog | netlist/gq_analog.spice | every leaf, the two lumped coils, the estimated loads of the undrawn wires and the varactor wells' junction |
-| geoquad | netlist/geoquad.spice | top level |
+| gq_sequencer | rtl/gq_sequencer.sv | test sequencer in SystemVerilog, synthesised in sky130_fd_sc_hd by flow/ |
+| geoquad | netlist/geoquad.spice | top level: the analog core and the sequencer, whose co-simulated netlist (Icarus through d_cosim) is netlist/gq_sequencer.spice |
+| model | model/gq_analog.sv, model/geoquad.sv | real-number SystemVerilog model of the core, and of geoquad with the sequencer's RTL |
 | coils | netlist/coils.spice | tank and selector load coils, 5 nH differential, Q = 10 |
-
-The test sequencer is not built yet. Until it is, the quadrant code comes from
-quad[1:0] in both modes and tmode powers the detector; the benches step the
-codes and take the readings from their own sources.
 
 ## 2. Ports
 
@@ -61,78 +61,89 @@ The ports of `geoquad` are listed below. Logic levels are 0 and VDD.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | ref_in | input | reference, 2.40 to 2.48 GHz, -10 dBm from 50 ohm, terminated on chip |
 | vctrl | input | control voltage, 0 to VDD, from a DAC of at most 1 kohm |
-| quad0, quad1 | input | quadrant code |
+| quad0, quad1 | input | quadrant code in normal mode |
 | en | input | enable; low turns every tail off |
 | iref | input | 50 uA bias current into the pin |
-| tmode | input | test mode: powers the detector |
+| tmode | input | test mode: powers the detector and hands the code to the sequencer |
+| clk, rst_n | input | sequencer clock (at most 100 MHz) and asynchronous reset |
 | lo_p, lo_n | output | LO to the mixer, 100 fF per side |
 | pd_p, pd_n | output | detector output, valid in test mode |
+| strobe | output | high in the clock in which the tester reads pd_p - pd_n |
 
 ## 3. Results
 
 The table below gives each row's worst figure at each corner, from `signoff
-run` in CI (.ci/run on a clean clone of commit 19a262e with an empty HOME, on
+run` in CI (.ci/run on a clean clone of commit 6991b5b with an empty HOME, on
 this 8-core machine): the rows of signoff/geoquad.toml, and the rows of the
 drawn blocks from signoff/gq_ppf.toml and signoff/gq_selector.toml. In the
-benches of geoquad.toml the polyphase filter and the selector are simulated
-from the netlists that signoff extracts from their layouts (capacitance only),
-and the bias, VCO, injection, output amplifier and detector from their
-schematics; signoff calls these figures 'on the schematic', since not every
-block is drawn. ppf_quadrature and selector_step are simulated on the
-extracted block alone. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R and C low). Rows with a
-band-edge condition ran at 2.40 and 2.48 GHz, linearity at 2.44 GHz, and the
-quadrant sigma rows and detector_offset from 30 mismatch samples at tt. The
-table was printed by `tclsh scripts/table.tcl` from each run's folder.
+transistor benches of geoquad.toml the polyphase filter and the selector are
+simulated from the netlists that signoff extracts from their layouts
+(capacitance only), and the bias, VCO, injection, output amplifier and
+detector from their schematics; signoff calls these figures 'on the
+schematic', since not every block is drawn. ppf_quadrature and selector_step
+are simulated on the extracted block alone. model_agreement compares the
+real-number model with transistor runs of the same kind, and the sequencer's
+rows come from Icarus and from the stock OpenROAD flow on its own slow and
+fast corners (printed in the tt column). The corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R
+and C low). Rows with a band-edge condition ran at 2.40 and 2.48 GHz,
+linearity and the model at 2.44 GHz, and the quadrant sigma rows and
+detector_offset from 30 mismatch samples at tt. The table was printed by
+`tclsh scripts/table.tcl` from each run's folder.
 
-The run ended SIGNOFF OPEN on geoquad.toml and SIGNOFF PASS on gq_ppf.toml and
-gq_selector.toml. Every transistor row is met, both stretch rows included, and
-the six rows of the model and the sequencer, which are not built yet, stand in
-signoff/pending with the other open items. The rows nearest their limits are
+The run ended SIGNOFF PASS on all three configurations: every row is met at
+every corner, both stretch rows included, the three planted faults of
+geoquad.toml and the layout fault of gq_ppf.toml were caught, and
+signoff/pending holds no row. The rows nearest their limits are
 fine_range_stretch (57.8 degrees at ss_cold and 2.40 GHz against 55),
-selector_stress (1.93 V at ff_hot against 1.98) and readback (3.2 degrees at
-ss_cold against 6). Outside CI, at the corner crossings that the
-specification's ranges allow, the quadrant step reads at most 2.23 degrees (ss
-with R and C low) and the swing at least 0.560 Vppd (ss, 1.62 V, 85 C, 2.48
-GHz), both met (doc/records.rst, section 7, schematic with the extracted filter
-and selector).
+selector_stress (1.90 V at ff_hot against 1.98), readback (3.2 degrees at
+ss_cold against 6) and the sequencer's hold slack (0.157 ns at the fast
+corner). Outside CI, at the corner crossings that the specification's ranges
+allow, the quadrant step reads at most 2.23 degrees (ss with R and C low) and
+the swing at least 0.560 Vppd (ss, 1.62 V, 85 C, 2.48 GHz), both met
+(doc/records.rst, section 7, schematic with the extracted filter and
+selector), and the model agrees with the transistors within 1.08 degrees at
+every corner and channel (doc/records.rst, section 9, make records at commit
+6991b5b).
 
 | Row | Bench | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | function_typical | function_tt | at least 12 | states | 12 | - | - | met on the schematic |
 | function_corners | function | at least 4 | codes | 4 | 4 | 4 | met on the schematic |
 | startup | startup | at most 200 | ns | 11.1 | 10.5 | 12.3 | met on the schematic |
-| fine_range | finerange | at least 50 | deg | 65.3 | 57.8 | 62 | met on the schematic |
-| linearity | linearity | at most 5 | deg | 0.647 | 0.743 | 0.622 | met on the schematic |
-| quadrant_step | quadrant | at most 4 | deg | 1.11 | 1.44 | 0.498 | met on the schematic |
+| fine_range | finerange | at least 50 | deg | 65.2 | 57.8 | 62 | met on the schematic |
+| linearity | linearity | at most 5 | deg | 0.646 | 0.744 | 0.621 | met on the schematic |
+| quadrant_step | quadrant | at most 4 | deg | 1.11 | 1.45 | 0.498 | met on the schematic |
 | quadrant_sigma_01 | quadmc | at most 1.5 | deg | 0.194 | - | - | met on the schematic |
 | quadrant_sigma_12 | quadmc | at most 1.5 | deg | 0.194 | - | - | met on the schematic |
 | quadrant_sigma_23 | quadmc | at most 1.5 | deg | 0.194 | - | - | met on the schematic |
 | quadrant_sigma_30 | quadmc | at most 1.5 | deg | 0.195 | - | - | met on the schematic |
 | swing | quadrant | at least 0.5 | Vppd | 1.01 | 0.807 | 0.855 | met on the schematic |
-| swing_flatness | quadrant | at most 1 | dB | 0.0547 | 0.133 | 0.0495 | met on the schematic |
-| settling_code | settling | at most 2 | deg | 0.0105 | 0.00672 | 0.0227 | met on the schematic |
-| settling_control | settling | at most 2 | deg | 0.0261 | 0.00816 | 0.00945 | met on the schematic |
+| swing_flatness | quadrant | at most 1 | dB | 0.0544 | 0.132 | 0.0493 | met on the schematic |
+| settling_code | settling | at most 2 | deg | 0.0107 | 0.00713 | 0.0225 | met on the schematic |
+| settling_control | settling | at most 2 | deg | 0.0261 | 0.00828 | 0.00936 | met on the schematic |
 | readback | readback | at most 6 | deg | 2.94 | 3.2 | 2.83 | met on the schematic |
 | supply_current | quadrant | at most 15 | mA | 10.8 | - | - | met on the schematic |
-| fine_range_stretch | finerange | at least 55 | deg | 65.3 | 57.8 | 62 | met on the schematic (stretch) |
+| fine_range_stretch | finerange | at least 55 | deg | 65.2 | 57.8 | 62 | met on the schematic (stretch) |
 | linearity_stretch | linearity | at most 7 | deg | 1.76 | 2.18 | 1.96 | met on the schematic (stretch) |
-| model_agreement | model | at most 3 | deg | - | - | - | not measured |
-| sequencer_bench | sequencer | at most 0 | failures | - | - | - | not measured |
-| sequencer_reset | sequencer | at most 0 | outputs | - | - | - | not measured |
-| sequencer_setup_slack | flow | at least 0 | ns | - | - | - | not measured |
-| sequencer_hold_slack | flow | at least 0 | ns | - | - | - | not measured |
-| sequencer_violations | flow | at most 0 | violations | - | - | - | not measured |
+| model_agreement | model | at most 3 | deg | 0.684 | 0.457 | 0.806 | met on the schematic |
+| sequencer_bench | sequencer | at most 0 | failures | 0 | - | - | met |
+| sequencer_reset | sequencer | at most 0 | outputs | 0 | - | - | met |
+| sequencer_setup_slack | flow | at least 0 | ns | 3.9 | - | - | met |
+| sequencer_hold_slack | flow | at least 0 | ns | 0.157 | - | - | met |
+| sequencer_violations | flow | at most 0 | violations | 0 | - | - | met |
 | mode_change | readback | at most 1 | deg | 0.179 | 0.212 | 0.251 | met on the schematic |
 | detector_offset | detector_offset | at most 1 | % | 0.678 | - | - | met on the schematic |
-| selector_stress | quadrant | at most 1.98 | V | 1.71 | 1.48 | 1.93 | met on the schematic |
+| selector_stress | quadrant | at most 1.98 | V | 1.7 | 1.49 | 1.9 | met on the schematic |
 | ppf_quadrature | ppf_quadrature | at most 2.0 | deg | 1.29 | 1.26 | 0.251 | met on the extracted layout |
 | selector_step | selector_step | at most 1.0 | deg | 0.496 | 0.419 | 0.528 | met on the extracted layout |
 
 ## 4. Use
 
-The project needs the SKY130 PDK under $PDK_ROOT, ngspice, xschem, Magic, Tcl
-and make, and the sign-off command `signoff`. Only a run of `signoff` whose last
+The project needs the SKY130 PDK under $PDK_ROOT, ngspice (with its d_cosim
+library for Icarus), xschem, Magic, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under $FLOW_HOME, KLayout, Tcl and make, and the
+sign-off command `signoff`. Only a run of `signoff` whose last
 line is SIGNOFF PASS is signed off.
 
 Two commands do all the set-up and run the project on a fresh machine:
@@ -146,12 +157,14 @@ Other targets are listed below.
 
 | Target | What it does |
 |---|---|
-| make netlists | leaf netlists from the schematics into build/xschem |
+| make netlists | leaf netlists from the schematics into build/xschem, and the co-simulated sequencer into build/cosim |
 | make layout | the drawn filter and selector from their Magic scripts into build/layout |
 | make layout_plots | the layout views doc/plots/gq_ppf_layout.png and gq_selector_layout.png; needs KLayout's Python module |
 | make sim BENCH=quadrant CORNER=ss_cold | one bench at one corner; an unknown name is refused |
 | make signoff | `signoff run signoff/geoquad.toml`, every row at every corner |
-| make records | the recorded runs of doc/records.rst (tuning curve, varactor, operating points, step size, a too-weak reference, netlist comparisons, corner crossings, quadrant mismatch at ss_cold and ff_hot); needs gnuplot (Debian's gnuplot-nox) for doc/plots/tuning.png |
+| make logic | the sequencer's self-checking bench around the model and its reset test, in Icarus |
+| make flow | the stock OpenROAD flow (sky130hd) on the sequencer into build/flow, with its slack and violations |
+| make records | the recorded runs of doc/records.rst (tuning curve, varactor, operating points, step size, a too-weak reference, netlist comparisons, corner crossings, quadrant mismatch at ss_cold and ff_hot, the model at every corner and channel); needs gnuplot (Debian's gnuplot-nox) for the plots in doc/plots |
 
 CI (.ci/run) builds the netlists and the layouts, runs `make test`, and runs
 `signoff run` on every configuration in signoff/: geoquad.toml (kind models,
@@ -160,8 +173,9 @@ gq_selector.toml (kind analog, the drawn blocks).
 
 ## 5. Verification
 
-Every row of the specification has its bench, an ngspice deck under benches/
-that instantiates `geoquad` (or, for quadmc, the filter, selector and output
+Every transistor row of the specification has its bench, an ngspice deck
+under benches/ that instantiates `geoquad` (or the analog core gq_analog for
+readback and the model, and for quadmc the filter, selector and output
 amplifier alone), feeds the supply as {vdd} and the reference as {fref} at
 -10 dBm from 50 ohm, and loads lo_p and lo_n with 100 fF each. The drawn
 filter and selector enter every bench as the netlists that signoff extracts
@@ -171,7 +185,9 @@ share their control-section code in benches/lib:
 
 | File | What it does |
 |---|---|
+| sources.inc, circuit.inc, stand.inc, core.inc | supply, reference, DAC and loads of every stand; the whole circuit with its clock, reset and logic inputs; the stand of decks of several runs; the stand of the analog core |
 | centre.inc | secant search on vctrl, held inside its bracket, for the free-running centre of the assembled circuit, reference at zero, within 0.5 MHz; fails on a centre out of reach or a dead oscillator |
+| centre_run.inc | the same search inside one transient run, stopped and resumed, for the co-simulated sequencer |
 | freerun.inc | free-running frequency and swing at one control voltage |
 | span.inc | control voltages of a given fine phase each side, from a staircase of 15 MHz steps |
 | stair.inc, toggle.inc | control staircases and logic schedules as PWL sources |
@@ -203,6 +219,36 @@ and detector_offset (the sigma over 30 mismatch samples at tt of the
 detector's offset, the mean of its four quadrant readings, over its peak, at
 most 1 %, from bench detector_offset).
 
+The whole circuit in test mode takes its codes from the sequencer in bench
+function: the RTL runs in Icarus through ngspice's d_cosim, with one input
+and one output vector, bridges with 100 ps edges at half the supply and a
+300 ps clock-to-output delay, and the codes leave through 4 kohm, about a
+sky130_fd_sc_hd buffer's output. Icarus serves one transient run in an
+ngspice process, so the bench centres and runs its test sequence in one
+run, and the decks of several runs take the sequencer's normal-mode path, in
+which the code follows quad (doc/notes.rst, note 28). The bench counts a code
+only when its strobe is one clock wide, comes 8 clocks after the last one,
+finds the right code at the core and falls after the code has locked.
+
+The real-number model (model/) is judged by the command bench model
+(benches/model.tcl), which CI runs at every corner. It simulates the analog
+core through the corner's header and netlist (so the drawn blocks are
+extracted), takes the model's tuning curve, lock range each side, quadrant
+errors, swing and detector parameters from those runs, finds the control
+voltages of -40 and +40 degrees from the model, runs the transistors at seven
+settings between them, runs the model in Icarus at the same settings, and
+prints model.agree_deg, the largest difference in fine phase. The sequencer
+has two command benches with no corners: sequencer (scripts/logic.tcl) runs
+tb/gq_sequencer_tb.sv, which drives the model through the sequencer and
+checks the code after every clock edge, the strobe's timing and the phase
+recovered from the readings at the strobes, and tb/gq_sequencer_reset.sv,
+which counts unknown outputs after reset over 32 cases with tmode and quad
+unknown during reset; flow (scripts/flow.tcl) runs the stock
+OpenROAD-flow-scripts on the sequencer in sky130hd with CORNERS = slow fast
+and a 5 % derate, and reads the worst setup and hold slack of each corner,
+the router's DRC, the antenna check and the unrouted nets from the final
+database.
+
 Start-up is timed from en rising to 0.6 Vppd on the tank with injection off.
 Since transient devices are silent, the tank gets a seeded noise current whose
 density is taken from a .noise analysis of the biased circuit. The fault
@@ -210,31 +256,40 @@ weak_pair (tests/faults/weak_pair.patch) draws the cross-coupled pair at W 3
 in place of W 30, and must fail the startup row. The layout fault
 ppf_long_route (tests/faults/ppf_long_route.patch) drops the parentheses of
 the formula that pads one filter output's route, so i_p runs 135 um in place
-of 59 um; it passes DRC and LVS and must fail the ppf_quadrature row.
+of 59 um; it passes DRC and LVS and must fail the ppf_quadrature row. The fault
+tank_cap (tests/faults/tank_cap.patch) draws the tank's fixed capacitors at
+twice their area, which moves the model's tuning curve below the band, and
+must fail the model_agreement row. The logic fault late_strobe
+(tests/faults/late_strobe.patch) raises strobe a clock late, so that it falls
+on the edge where the code steps, and must fail the sequencer_bench row.
 
 The CI time was measured on this machine with .ci/run on a clean clone of
-commit 19a262e with an empty HOME: 21 minutes on 8 cores (1273 seconds from
-start to end). Its benches took 136 CPU-minutes in signoff/geoquad.toml, and
-2.1 in the two drawn blocks' configurations; the fault entry weak_pair reran
-the startup row at every corner in another 145 seconds. Every ngspice run takes
-one thread, so on 2 cores the same run would need about 75 minutes by this
-CPU time, inside the 100 allowed; it was not timed on 2 cores. The simulation time of each bench of geoquad.toml in that run is
-listed below (from each run's deck and log times, printed by `tclsh
-scripts/cputime.tcl`).
+commit 6991b5b with an empty HOME: 23 minutes on 8 cores (1433 seconds from
+start to end, 150 CPU-minutes of user time in all). Its benches took 153
+CPU-minutes in signoff/geoquad.toml by the wall time of each run, which
+counts a queued run's wait too, and the three fault entries reran their rows
+in another 187 seconds. Every ngspice run takes one thread and the flow two,
+so on 2 cores the same run would need about 80 minutes by this CPU time,
+inside the 100 allowed; it was not timed on 2 cores. The time of each bench
+of geoquad.toml in that run is listed below (from each run's deck or command
+line to its log's last write, printed by `tclsh scripts/cputime.tcl`).
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| detector_offset | 30 | 7.9 |
-| finerange | 6 | 32.5 |
-| function | 3 | 5.8 |
-| function_tt | 1 | 5.1 |
-| linearity | 3 | 16.4 |
-| quadmc | 60 | 8.0 |
-| quadrant | 6 | 10.5 |
-| readback | 6 | 32.4 |
-| settling | 6 | 16.8 |
-| startup | 3 | 0.6 |
-| all | | 135.9 |
+| detector_offset | 30 | 7.7 |
+| finerange | 6 | 36.5 |
+| flow | 1 | 2.3 |
+| function | 3 | 10.3 |
+| function_tt | 1 | 6.0 |
+| linearity | 3 | 16.3 |
+| model | 3 | 9.8 |
+| quadmc | 60 | 7.7 |
+| quadrant | 6 | 10.3 |
+| readback | 6 | 30.8 |
+| sequencer | 1 | 0.2 |
+| settling | 6 | 15.0 |
+| startup | 3 | 0.7 |
+| all | | 153.4 |
 
 ## 6. Files
 
@@ -243,8 +298,11 @@ scripts/cputime.tcl`).
 | xschem/ | leaf schematics and symbols, xschemrc |
 | netlist/ | hand-written levels above the leaves, lumped coils, the scale factors of the kit's n-well junction model |
 | layout/ | Magic scripts of the drawn filter and selector |
-| benches/ | ngspice decks; benches/lib holds the control-section code they share; crossings.toml adds the corner crossings of the records |
-| scripts/ | Tcl for the make targets and the bench figures (measure.tcl, post.tcl), compare.tcl for Netgen comparisons of schematics, layout_plot.py for the layout views (KLayout) |
+| benches/ | ngspice decks; benches/lib holds the stands and the control-section code they share; benches/model.tcl and benches/model hold the model's command bench and its decks; crossings.toml adds the corner crossings of the records |
+| rtl/, tb/ | the sequencer's RTL, its self-checking bench and its reset test |
+| model/ | the real-number model, and fine_bench.sv, the model's own stand for the model bench |
+| flow/ | OpenROAD-flow-scripts configuration and constraints of the sequencer |
+| scripts/ | Tcl for the make targets and the bench figures (measure.tcl, post.tcl, logic.tcl, flow.tcl), compare.tcl for Netgen comparisons of schematics, layout_plot.py for the layout views (KLayout) |
 | signoff/ | geoquad.toml, gq_ppf.toml, gq_selector.toml, the copy of the locked limits, pending |
 | tests/ | run.tcl and its tests; cases/ holds the known-answer decks, faults/ the planted faults |
 | doc/ | datasheet.rst, design_review.rst, notes.rst, records.rst (written by make records), plots |
