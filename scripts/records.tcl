@@ -35,13 +35,31 @@ proc simulate_with {configuration name benches corners args} {
         return $folder
     }
     puts "records: $name"
+    set commit [exec git rev-parse --short HEAD]
+    if {[exec git status --porcelain --untracked-files=no] ne ""} {
+        append commit " with uncommitted changes"
+    }
     if {[catch {exec signoff sim $configuration {*}$benches --corner [join $corners ,] --out $folder {*}$args >& $folder.log}]} {
         # a row's miss also exits 1; only a run that printed no figures is an error
         if {![file exists [file join $folder spec]]} {
             error "records: signoff sim $benches failed, see $folder.log"
         }
     }
+    set handle [open $folder.commit w]
+    puts $handle $commit
+    close $handle
     return $folder
+}
+
+# Commit at which a run folder was made, as its .commit file says
+proc made_at {folder} {
+    if {![file readable $folder.commit]} {
+        return "a commit not recorded"
+    }
+    set handle [open $folder.commit]
+    set commit [string trim [read $handle]]
+    close $handle
+    return "commit $commit"
 }
 
 # Raw records of one run of a bench at a corner
@@ -432,7 +450,8 @@ line ""
 line "9. Real-number model"
 line "--------------------"
 line ""
-line "Bench model (benches/model.tcl) was run at every corner and channel. At"
+line "Bench model (benches/model.tcl) was run at every corner and channel, at"
+line "[made_at $modelled]. At"
 line "each it centres the assembled core, measures the free-running frequency at"
 line "four more control voltages 35 MHz apart and the locked phase at the centre"
 line "and 35 MHz each side, from which the model's tuning curve and lock range"
