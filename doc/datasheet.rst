@@ -346,7 +346,7 @@ centre with the gain below, and the quadrant code adds 90 degrees a code.
 The centring vctrl, the vctrl that sets -40 and +40 degrees and the gain at
 the centre of each corner and channel are given in the table below. They come
 from the real-number model with its parameters from bench model at that
-corner and channel (make records at commit 6991b5b, schematic with the
+corner and channel (make records at commit 408f6eb, schematic with the
 extracted filter and selector; doc/records.rst, section 9), and the last
 column is the model's largest difference from the transistors at seven
 settings between -40 and +40 degrees.
@@ -380,7 +380,7 @@ settings as points.
 ------------------
 
 The LO in each code, at tt and 2.44 GHz, is plotted in plots/lo_codes.png
-(make records at commit 6991b5b, schematic with the extracted filter and
+(make records at commit 408f6eb, schematic with the extracted filter and
 selector). Each code's window has been moved by whole reference periods onto
 that of code 0, so the four traces stand 90 degrees apart against the
 reference drawn dashed.
@@ -417,7 +417,7 @@ Readings taken this way agree with the normal-mode phase within the figure of
 the readback row, at the centre and at fine phases of -45 and +45 degrees.
 
 The detector's figures at 2.44 GHz, from bench model at each corner (make
-records at commit 6991b5b, schematic with the extracted filter and selector),
+records at commit 408f6eb, schematic with the extracted filter and selector),
 are given in the table below. theta_det spreads by 3.8 degrees over the
 corners, about the design constant of -162 degrees. The offset in the table
 is that of the design, without mismatch; its mismatch sigma is the row

@@ -352,16 +352,16 @@ The limit of each row is a sigma of 1.5 degrees.
 9. Real-number model
 --------------------
 
-Bench model (benches/model.tcl) was run at every corner and channel. At
-each it centres the assembled core, measures the free-running frequency at
-four more control voltages 35 MHz apart and the locked phase at the centre
-and 35 MHz each side, from which the model's tuning curve and lock range
-each side are taken (Adler's relation). The model then gives the control
-voltages of -40 and +40 degrees of fine phase, the transistors are run at
-seven settings between them, and the model's fine phase is compared with
-theirs. The four codes in test mode give the quadrant errors, the swing
-and the detector's gain, theta_det and offset. CI runs the same bench at
-2.44 GHz only.
+Bench model (benches/model.tcl) was run at every corner and channel, at
+commit 408f6eb. At each it centres the assembled core, measures the
+free-running frequency at four more control voltages 35 MHz apart and the
+locked phase at the centre and 35 MHz each side, from which the model's
+tuning curve and lock range each side are taken (Adler's relation). The
+model then gives the control voltages of -40 and +40 degrees of fine
+phase, the transistors are run at seven settings between them, and the
+model's fine phase is compared with theirs. The four codes in test mode
+give the quadrant errors, the swing and the detector's gain, theta_det and
+offset. CI runs the same bench at 2.44 GHz only.
 
 The centring control voltage (the calibration table), the control voltages
 of -40 and +40 degrees, the fine-phase gain at the centre and the lock range

@@ -104,7 +104,7 @@ the swing at least 0.560 Vppd (ss, 1.62 V, 85 C, 2.48 GHz), both met
 (doc/records.rst, section 7, schematic with the extracted filter and
 selector), and the model agrees with the transistors within 1.08 degrees at
 every corner and channel (doc/records.rst, section 9, make records at commit
-6991b5b).
+408f6eb).
 
 | Row | Bench | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
