@@ -462,7 +462,8 @@ code steps to the next (3 to 0)              edge 8
 first edge after tmode rises                 counts as edge 1
 tmode falls                                  code follows quad at
                                              once, counters clear
-rst_n falls                                  code 0, strobe low at
+rst_n falls                                  counters clear, test
+                                             code 0, strobe low at
                                              once
 rst_n rises                                  counting from the
                                              third edge
