@@ -10,16 +10,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 
 namespace eval model {
+    namespace import ::measure::figure ::measure::centred
     variable root $::root
     variable fine_span 40.0
-}
-
-proc model::figure {name value} {
-    if {$value eq "nan"} {
-        puts "$name = nan"
-    } else {
-        puts [format "%s = %.6g" $name $value]
-    }
 }
 
 # ------------------------------------------------------------------------------
@@ -133,9 +126,10 @@ proc model::parameters {records fref} {
         if {$free_hz eq ""} {
             error "no free-running frequency at vctrl $level V"
         }
-        lappend points [list [expr {$free_hz - $fref}] [measure::window_phase $table lock${point}t]]
+        set tank [measure::window_phase $table lock${point}t]
+        lappend points [list [expr {$free_hz - $fref}] $tank]
         if {abs($level - [dict get $centre vcentre]) < 1e-5} {
-            set centre_tank [measure::window_phase $table lock${point}t]
+            set centre_tank $tank
             set centre_lo [measure::window_phase $table lock${point}b]
         }
     }
@@ -182,11 +176,7 @@ proc model::main {} {
 
     # centre, tuning and lock range
     set records [spice lock lock.sp $common]
-    set centre [measure::centre $records]
-    if {[dict get $centre centred] != 1} {
-        puts "not centred: free-running [dict get $centre free_hz] Hz, [dict get $centre free_vppd] Vppd,\
-              vctrl [dict get $centre vcentre] V after [dict get $centre passes] runs"
-        figure agree_deg nan
+    if {![centred $records {agree_deg}]} {
         return
     }
     set found [parameters $records $fref]

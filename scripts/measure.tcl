@@ -4,6 +4,7 @@
 
 namespace eval measure {
     variable degree [expr {180.0 / acos(-1.0)}]
+    namespace export figure centred
 }
 
 # ------------------------------------------------------------------------------
@@ -152,6 +153,30 @@ proc measure::centre {records} {
         dict set found $key $value
     }
     return $found
+}
+
+# A figure as sign-off reads it, 'NAME = VALUE'; nan where none could be had
+proc measure::figure {name value} {
+    if {$value eq "nan"} {
+        puts "$name = nan"
+    } else {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+# Whether the raw centre line says centred; where not, says why and prints
+# every figure of names as nan, which fails its row
+proc measure::centred {records names} {
+    set centre [centre $records]
+    if {[dict get $centre centred] == 1} {
+        return 1
+    }
+    puts "not centred: free-running [dict get $centre free_hz] Hz, [dict get $centre free_vppd] Vppd,\
+          vctrl [dict get $centre vcentre] V after [dict get $centre passes] runs"
+    foreach name $names {
+        figure $name nan
+    }
+    return 0
 }
 
 # ------------------------------------------------------------------------------

@@ -8,28 +8,8 @@
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-namespace eval post {}
-
-proc post::figure {name value} {
-    if {$value eq "nan"} {
-        puts "$name = nan"
-    } else {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
-
-# Every figure nan, with the reason, where the oscillator was not centred
-proc post::centred {records names} {
-    set centre [measure::centre $records]
-    if {[dict get $centre centred] == 1} {
-        return 1
-    }
-    puts "not centred: free-running [dict get $centre free_hz] Hz, [dict get $centre free_vppd] Vppd,\
-          vctrl [dict get $centre vcentre] V after [dict get $centre passes] runs"
-    foreach name $names {
-        figure $name nan
-    }
-    return 0
+namespace eval post {
+    namespace import ::measure::figure ::measure::centred
 }
 
 # ------------------------------------------------------------------------------
