@@ -6,6 +6,7 @@
 # --reuse writes the file from the runs already in build/records.
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches model.tcl]
 package require csv
 
 if {[llength $argv] ni {1 2} || [llength $argv] == 2 && [lindex $argv 1] ne "--reuse"} {
@@ -118,18 +119,29 @@ proc row_values {folder} {
     return $found
 }
 
+# Figures a log printed as NAME = VALUE, as a dict
+proc printed {log} {
+    set found [dict create]
+    set handle [open $log]
+    foreach textline [split [read $handle] "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $textline -> name value]} {
+            dict set found $name $value
+        }
+    }
+    close $handle
+    return $found
+}
+
 # Smallest detector peak of the runs whose folder matches a pattern, from
 # their post logs; the two mismatch samples only widen the spread
 proc least_peak {folder pattern} {
     set peaks {}
     foreach log [glob -nocomplain [file join $folder spec detector_offset $pattern post.log]] {
-        set handle [open $log]
-        set text [read $handle]
-        close $handle
-        if {![regexp -line {^peak_v = (\S+)$} $text -> peak]} {
+        set figures [printed $log]
+        if {![dict exists $figures peak_v]} {
             error "records: no peak_v in $log"
         }
-        lappend peaks $peak
+        lappend peaks [dict get $figures peak_v]
     }
     if {[llength $peaks] == 0} {
         error "records: no detector_offset run matches $pattern in $folder"
@@ -293,13 +305,7 @@ set rows {}
 foreach {label folder} [list 10 $coarse 5 $fine] {
     set found [dict create]
     foreach run [glob [file join $folder spec linearity tt* post.log]] {
-        set handle [open $run]
-        foreach textline [split [read $handle] "\n"] {
-            if {[regexp {^(\w+) = (\S+)$} $textline -> name value]} {
-                dict set found $name $value
-            }
-        }
-        close $handle
+        set found [dict merge $found [printed $run]]
     }
     lappend rows [list $label [dict get $found error_deg] [dict get $found error55_deg]]
 }
@@ -462,19 +468,6 @@ line "give the quadrant errors, the swing and the detector's gain, theta_det and
 line "offset. CI runs the same bench at 2.44 GHz only."
 line ""
 
-# figures a command bench printed, as a dict
-proc printed {log} {
-    set found [dict create]
-    set handle [open $log]
-    foreach textline [split [read $handle] "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $textline -> name value]} {
-            dict set found $name $value
-        }
-    }
-    close $handle
-    return $found
-}
-
 proc model_run {folder corner channel} {
     set runs [glob -nocomplain -type d [file join $folder spec model ${corner}_fref_[expr {double($channel)}]*]]
     if {[llength $runs] != 1} {
@@ -549,14 +542,12 @@ set titles {}
 foreach corner $corners {
     foreach channel $channels {
         set run [model_run $modelled $corner $channel]
-        set model_lines {}
-        set log [open [file join $run sweep.log]]
-        foreach textline [split [read $log] "\n"] {
-            if {[regexp {^raw model (\d+) (\S+) (\S+) ([01])$} $textline -> index vctrl phase locked]} {
-                lappend model_lines [list $vctrl $phase $locked]
-            }
-        }
-        close $log
+        set levels_file [open [file join $run sweep.levels]]
+        set levels [split [string trim [read $levels_file]] "\n"]
+        close $levels_file
+        set sweep_log [open [file join $run sweep.log]]
+        set model_lines [model::read_model [read $sweep_log] [llength $levels]]
+        close $sweep_log
         set origin [lindex $model_lines 0 1]
         puts $handle "# $corner $channel model"
         foreach point [lsort -real -index 0 [lrange $model_lines 1 end]] {
