@@ -154,7 +154,7 @@ module gq_analog (
     bit  locked     = 0;
 
     always #(STEP_NS) begin : evaluate
-        real now, crossing, free_hz, lock_hz, pull, lo_diff, target;
+        real now, crossing, free_hz, lock_hz, pull, output_phase, lo_diff, target;
         int  code;
         now  = $realtime;
         code = {code1, code0};
@@ -179,8 +179,9 @@ module gq_analog (
         locked   = ref_present && $abs(free_hz - (1.0e9 / ref_period)) < lock_hz;
 
         // quadrant and LO
-        lo_phase = wrap(tank_phase + path_deg + 90.0 * code + quad_error_deg[code] - ref_phase);
-        lo_diff  = 0.5 * swing_vppd[code] * $sin((tank_phase + path_deg + 90.0 * code + quad_error_deg[code]) / DEGREE);
+        output_phase = tank_phase + path_deg + 90.0 * code + quad_error_deg[code];
+        lo_phase = wrap(output_phase - ref_phase);
+        lo_diff  = 0.5 * swing_vppd[code] * $sin(output_phase / DEGREE);
         if (en) begin
             lo_p = lo_dc + 0.5 * lo_diff;
             lo_n = lo_dc - 0.5 * lo_diff;
