@@ -38,6 +38,8 @@ layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 $(BUILD)/layout/%.gds: layout/%.tcl scripts/layout.tcl
 	tclsh scripts/layout.tcl $*
 
+$(LAYOUTS:%=$(BUILD)/layout/%.gds): layout/draw.tcl
+
 # views in doc/plots, outside CI; needs KLayout's Python module
 layout_plots: $(LAYOUTS:%=doc/plots/%_layout.png)
 

@@ -2,6 +2,8 @@
 # gq_ppf.tcl   Polyphase filter layout from kit devices
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # sizes (um)
 set first_length   6.5
 set second_length  5.0
@@ -28,114 +30,21 @@ set ring_inset     0.265
 set dummy_reach    4.6
 set plate_inset    0.4
 
-set out_dir [expr {[info exists env(GQ_LAYOUT_DIR)] ? $env(GQ_LAYOUT_DIR) : "build/layout"}]
-
-units microns
-snap internal
-
-# ------------------------------------------------------------------------------
-# Drawing
-# ------------------------------------------------------------------------------
-
-proc on_grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [on_grid [expr {min($x1, $x2)}]] [on_grid [expr {min($y1, $y2)}]] \
-        [on_grid [expr {max($x1, $x2)}]] [on_grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# wire of width w from (x1, y1) to (x2, y2), horizontal or vertical
-proc wire {layer w x1 y1 x2 y2} {
-    set half [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# polyline through {x y x y ...}; returns its centre-line length
-proc route {layer w points} {
-    set length 0.0
-    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
-        if {$x2 eq ""} {
-            break
-        }
-        wire $layer $w $x1 $y1 $x2 $y2
-        set length [expr {$length + abs($x2 - $x1) + abs($y2 - $y1)}]
-    }
-    return $length
-}
-
-# vias from metal `from` up to metal `to` at (x, y), painted by draw_vias
-# after the wires, since paint over a via replaces it
-set via_list {}
-proc vias {from to x y} {
-    global via_list
-    lappend via_list [list $from $to [on_grid $x] [on_grid $y]]
-}
-
-proc draw_vias {} {
-    global via_list
-    set cuts  {2 via1 3 via2 4 via3}
-    set sizes {2 0.26 3 0.28 4 0.32}
-    set pads  {1 m1 2 m2 3 m3 4 m4}
-    foreach pass {pads cuts} {
-        foreach via $via_list {
-            lassign $via from to x y
-            for {set level [expr {$from + 1}]} {$level <= $to} {incr level} {
-                set half [expr {[dict get $sizes $level] / 2.0}]
-                if {$pass eq "cuts"} {
-                    rect [dict get $cuts $level] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-                    continue
-                }
-                set pad [expr {$half + 0.12}]
-                foreach metal [list [expr {$level - 1}] $level] {
-                    rect [dict get $pads $metal] [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-                }
-            }
-        }
-    }
-    set via_list {}
-}
-
-# kit device NAME placed with its outline's lower left at (x, y); returns the outline
-proc device {name x y args} {
-    box values 0 0 0 0
-    magic::gencell [lindex $args 0] $name {*}[lrange $args 1 end]
-    select cell $name
-    move to [on_grid $x] [on_grid $y]
-    select cell $name
-    set outline [box values]
-    select clear
-    return $outline
-}
-
-# width and height of a kit device's outline
-proc size {args} {
-    box values 0 0 0 0
-    magic::gencell [lindex $args 0] probe {*}[lrange $args 1 end]
-    select cell probe
-    lassign [box values] x1 y1 x2 y2
-    delete
-    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-}
-
 # ------------------------------------------------------------------------------
 # Device outlines
 # ------------------------------------------------------------------------------
 
 load gq_ppf_leg -force
 
-set first_group  [list sky130::sky130_fd_pr__res_high_po_2p85 l $first_length nx 3 viagl 100 viagr 100]
-set second_group [list sky130::sky130_fd_pr__res_high_po_2p85 l $second_length nx 3 viagl 100 viagr 100]
-set first_mim    [list sky130::sky130_fd_pr__cap_mim_m3_1 w $first_cap l $first_cap]
-set second_mim   [list sky130::sky130_fd_pr__cap_mim_m3_1 w $second_cap l $second_cap]
+set first_group  [list l $first_length nx 3 viagl 100 viagr 100]
+set second_group [list l $second_length nx 3 viagl 100 viagr 100]
+set first_mim    [list w $first_cap l $first_cap]
+set second_mim   [list w $second_cap l $second_cap]
 
-lassign [size {*}$first_group]  group_width first_height
-lassign [size {*}$second_group] -           second_height
-lassign [size {*}$first_mim]    first_cap_width  first_cap_height
-lassign [size {*}$second_mim]   second_cap_width second_cap_height
+lassign [size_of res_high_po_2p85 $first_group]  group_width first_height
+lassign [size_of res_high_po_2p85 $second_group] -           second_height
+lassign [size_of cap_mim_m3_1 $first_mim]        first_cap_width  first_cap_height
+lassign [size_of cap_mim_m3_1 $second_mim]       second_cap_width second_cap_height
 
 # ------------------------------------------------------------------------------
 # Leg geometry
@@ -174,10 +83,10 @@ set cap_y    [expr {-$hub + $margin}]
 # Devices
 # ------------------------------------------------------------------------------
 
-lassign [device rgroup_second $column_x $second_y {*}$second_group] - - - second_top
-lassign [device rgroup_first  $column_x $first_y  {*}$first_group]  - - - first_top
-device cfirst  [expr {$input_y - $first_plate}]       $cap_y {*}$first_mim
-device csecond [expr {$first_node_y - $second_plate}] $cap_y {*}$second_mim
+set second_top [dict get [place rgroup_second res_high_po_2p85 $second_group $column_x $second_y] y2]
+place rgroup_first res_high_po_2p85 $first_group $column_x $first_y
+place cfirst  cap_mim_m3_1 $first_mim  [expr {$input_y - $first_plate}]       $cap_y
+place csecond cap_mim_m3_1 $second_mim [expr {$first_node_y - $second_plate}] $cap_y
 
 # ------------------------------------------------------------------------------
 # Leg wiring
@@ -298,8 +207,6 @@ dict set paths q_p [list $west $output_y [expr {$west - 0.5}] $output_y [expr {$
 
 dict for {name points} $paths {
     puts [format "route %s: %.3f um" $name [route m2 $wire $points]]
-    box values $track($name) $edge $track($name) $edge
-    label $name n m2
 }
 
 # shields between the tracks, from where two routes first run side by side
@@ -331,15 +238,18 @@ vias 2 3 -$in_x $step
 vias 2 3 -$in_x -$corner
 draw_vias
 
-foreach name {in_p in_n} x [list $in_x -$in_x] {
-    box values $x $floor $x $floor
-    label $name s m3
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+pin vss  m1 0 0 1
+pin in_p m3 $in_x $floor 2
+pin in_n m3 -$in_x $floor 3
+foreach name {i_p q_p i_n q_n} index {4 5 6 7} {
+    pin $name m2 $track($name) $edge $index
 }
-box values 0 0 0 0
-label vss c m1
 
 puts "gq_ppf: hub $hub, channel $channel, core [expr {2 * $edge}] um square"
 
-file mkdir $out_dir
-gds write [file join $out_dir gq_ppf.gds]
+write_gds gq_ppf
 quit -noprompt

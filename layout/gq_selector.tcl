@@ -2,27 +2,29 @@
 # gq_selector.tcl   Quadrant selector drawn from the kit's device cells
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # ------------------------------------------------------------------------------
 # Sizes
 # ------------------------------------------------------------------------------
 
 # kit cell and generator parameters; w is the width of one finger
-set input_half   {nfet_01v8_lvt    w 5 l 0.15 nf 2 guard 0}
-set dummy        {nfet_01v8_lvt    w 5 l 0.15 nf 1 guard 0}
-set cascode      {nfet_01v8        w 5 l 0.15 nf 2 guard 0}
-set tail         {nfet_01v8        w 23 l 0.5 nf 8 guard 0}
-set diode        {nfet_01v8        w 4 l 0.5 nf 2 guard 0}
-set inverter_up  {pfet_01v8        w 2 l 0.15 nf 1 guard 0}
-set nor_up       {pfet_01v8        w 4 l 0.15 nf 1 guard 0}
-set logic_down   {nfet_01v8        w 1 l 0.15 nf 1 guard 0}
-set coupling_cap {cap_mim_m3_1     w 11 l 11}
-set bias_cap     {cap_mim_m3_1     w 10 l 10}
-set centre_cap   {cap_mim_m3_1     w 20 l 20}
-set tune_cap     {cap_mim_m3_1     w 13.8 l 13.8}
-set gate_res     {res_high_po_0p69 l 40 guard 0}
-set top_res      {res_high_po_0p69 l 31.05 guard 0}
-set bottom_res   {res_high_po_0p69 l 36.975 guard 0}
-set centre_res   {res_high_po_5p73 l 4.98 guard 0}
+set input_half   {nfet_01v8_lvt    {w 5 l 0.15 nf 2 guard 0}}
+set dummy        {nfet_01v8_lvt    {w 5 l 0.15 nf 1 guard 0}}
+set cascode      {nfet_01v8        {w 5 l 0.15 nf 2 guard 0}}
+set tail         {nfet_01v8        {w 23 l 0.5 nf 8 guard 0}}
+set diode        {nfet_01v8        {w 4 l 0.5 nf 2 guard 0}}
+set inverter_up  {pfet_01v8        {w 2 l 0.15 nf 1 guard 0}}
+set nor_up       {pfet_01v8        {w 4 l 0.15 nf 1 guard 0}}
+set logic_down   {nfet_01v8        {w 1 l 0.15 nf 1 guard 0}}
+set coupling_cap {cap_mim_m3_1     {w 11 l 11}}
+set bias_cap     {cap_mim_m3_1     {w 10 l 10}}
+set centre_cap   {cap_mim_m3_1     {w 20 l 20}}
+set tune_cap     {cap_mim_m3_1     {w 13.8 l 13.8}}
+set gate_res     {res_high_po_0p69 {l 40 guard 0}}
+set top_res      {res_high_po_0p69 {l 31.05 guard 0}}
+set bottom_res   {res_high_po_0p69 {l 36.975 guard 0}}
+set centre_res   {res_high_po_5p73 {l 4.98 guard 0}}
 
 # finger pitch of the kit's transistor cells, by length and finger count,
 # and the drawn widths of the input cell and the pull-up cell
@@ -46,135 +48,26 @@ set res_pitch    2.2
 set edge         2.0
 
 # ------------------------------------------------------------------------------
-# Drawing primitives
-# ------------------------------------------------------------------------------
-
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 width} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Contact cuts with their metal enclosures, the long side of each enclosure
-# along y so that a 0.44 um finger pitch keeps its spacing
-proc via {kind x y} {
-    switch $kind {
-        1 { square via1 $x $y 0.26
-            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-            rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}] }
-        2 { square via2 $x $y 0.28
-            rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-            square metal3 $x $y 0.36 }
-        3 { square via3 $x $y 0.32
-            rect metal3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
-            square metal4 $x $y 0.4 }
-    }
-}
-
-proc stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        via $level $x $y
-    }
-}
-
-# Tap strip on metal1 over a row of substrate or well contacts
-proc tap {kind x1 x2 y} {
-    global tap_height
-    set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
-    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
-    rect $diffusion $x1 $y $x2 [expr {$y + $tap_height}]
-    set middle [expr {$y + $tap_height / 2.0}]
-    rect $contact [expr {$x1 + 0.13}] [expr {$middle - 0.085}] [expr {$x2 - 0.13}] [expr {$middle + 0.085}]
-    rect locali [expr {$x1 + 0.05}] [expr {$middle - 0.17}] [expr {$x2 - 0.05}] [expr {$middle + 0.17}]
-    rect mcon [expr {$x1 + 0.13}] [expr {$middle - 0.085}] [expr {$x2 - 0.13}] [expr {$middle + 0.085}]
-    rect metal1 [expr {$x1 + 0.05}] [expr {$middle - 0.15}] [expr {$x2 - 0.05}] [expr {$middle + 0.15}]
-    return $middle
-}
-
-proc make_port {name layer x y index} {
-    square $layer $x $y 0.4
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port $name make $index
-}
-
-# ------------------------------------------------------------------------------
 # Device cells
 # ------------------------------------------------------------------------------
-
-# Place a kit cell with the middle of its bottom edge at x y, or as anchor
-# says (left or right edge; vertical middle or top); returns its geometry,
-# taken from the drawn cell
-proc place {name spec x y {anchor {middle bottom}}} {
-    global finger_pitch
-    set kind [lindex $spec 0]
-    set parameters [lrange $spec 1 end]
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$parameters
-    select cell $name
-    lassign [select bbox] x1 y1 x2 y2
-    switch [lindex $anchor 0] {
-        middle { set x [expr {$x - ($x2 - $x1) / 400.0}] }
-        right  { set x [expr {$x - ($x2 - $x1) / 200.0}] }
-    }
-    switch [lindex $anchor 1] {
-        middle { set y [expr {$y - ($y2 - $y1) / 400.0}] }
-        top    { set y [expr {$y - ($y2 - $y1) / 200.0}] }
-    }
-    move to [um $x] [um $y]
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    set cell [dict create name $name kind $kind \
-        x1 [expr {$x1 / 200.0}] y1 [expr {$y1 / 200.0}] x2 [expr {$x2 / 200.0}] y2 [expr {$y2 / 200.0}]]
-    dict set cell cx [expr {([dict get $cell x1] + [dict get $cell x2]) / 2.0}]
-    dict set cell cy [expr {([dict get $cell y1] + [dict get $cell y2]) / 2.0}]
-    foreach {key value} $parameters {
-        dict set cell $key $value
-    }
-    if {[dict exists $cell nf]} {
-        set key "[dict get $cell l],[expr {min([dict get $cell nf], 2)}]"
-        dict set cell pitch [dict get $finger_pitch $key]
-    }
-    return $cell
-}
-
-# width and height of a kit cell, from a probe drawn and deleted
-proc size_of {spec} {
-    set probe [place probe $spec 0 0]
-    select cell probe
-    delete
-    select clear
-    return [list [expr {[value $probe x2] - [value $probe x1]}] [expr {[value $probe y2] - [value $probe y1]}]]
-}
 
 proc value {cell key} {
     return [dict get $cell $key]
 }
 
+# finger pitch of a placed transistor
+proc pitch {cell} {
+    global finger_pitch
+    return [dict get $finger_pitch "[value $cell l],[expr {min([value $cell nf], 2)}]"]
+}
+
 # Source or drain finger i of a transistor, 0 at the left
 proc finger {cell i} {
-    return [expr {[value $cell cx] + ($i - [value $cell nf] / 2.0) * [value $cell pitch]}]
+    return [expr {[value $cell cx] + ($i - [value $cell nf] / 2.0) * [pitch $cell]}]
 }
 
 proc gate {cell j} {
-    return [expr {[value $cell cx] + ($j - ([value $cell nf] - 1) / 2.0) * [value $cell pitch]}]
+    return [expr {[value $cell cx] + ($j - ([value $cell nf] - 1) / 2.0) * [pitch $cell]}]
 }
 
 # Join every gate finger along the top by poly and metal1; returns the
@@ -206,7 +99,7 @@ proc finger_bars {cell} {
     set source_y [expr {[value $cell cy] - $half + 0.3}]
     set drain_y [expr {[value $cell cy] + $half - 0.3}]
     for {set i 0} {$i <= $nf} {incr i} {
-        via 1 [finger $cell $i] [expr {$i % 2 ? $drain_y : $source_y}]
+        vias 1 2 [finger $cell $i] [expr {$i % 2 ? $drain_y : $source_y}]
     }
     set last_source [expr {$nf % 2 ? $nf - 1 : $nf}]
     set last_drain [expr {$nf % 2 ? $nf : $nf - 1}]
@@ -252,7 +145,7 @@ proc drop_to {channel net x y_from} {
     global stub_width
     set y [track_y $channel $net]
     vwire metal2 $x $y_from $y $stub_width
-    via 2 $x $y
+    vias 2 3 $x $y
     reach $channel $net $x
 }
 
@@ -270,7 +163,6 @@ proc draw_tracks {} {
 # ------------------------------------------------------------------------------
 
 drc off
-snap internal
 load gq_selector
 set channels [dict create]
 
@@ -294,19 +186,19 @@ set outward(q)    1
 # groups and for the coupling capacitors below, which may reach cap_reach
 # past it, over the vss spine but clear of the gate descents. The
 # decoder sits between the two groups over the cascodes.
-lassign [size_of $coupling_cap] cap_width cap_height
+lassign [size_of {*}$coupling_cap] cap_width cap_height
 set cap_pitch     [expr {$cap_width + $cap_gap}]
 set group_spacing [expr {11 * $column_pitch + 6 * $slot_pitch + $group_gap}]
-set group_half    [expr {max([lindex [size_of $tail] 0], 5 * $slot_pitch + $pair_width) / 2.0}]
+set group_half    [expr {max([lindex [size_of {*}$tail] 0], 5 * $slot_pitch + $pair_width) / 2.0}]
 set core_half     [expr {max($group_spacing / 2.0 + $group_half, 1.5 * $cap_pitch + $cap_width / 2.0 - $cap_reach)}]
 set group_x(i)    [expr {$core_left + $core_half - $group_spacing / 2.0}]
 set group_x(q)    [expr {$group_x(i) + $group_spacing}]
 
 set tail_tap_y    $edge
 set row_y         [expr {$tail_tap_y + $tap_height + 0.25}]
-set tail_i        [place Mtail_i $tail $group_x(i) $row_y]
-set tail_q        [place Mtail_q $tail $group_x(q) $row_y]
-set diode_cell    [place Mdiode $diode [expr {$core_left + $core_half}] [value $tail_i y2] {middle top}]
+set tail_i        [place Mtail_i {*}$tail $group_x(i) $row_y {middle bottom}]
+set tail_q        [place Mtail_q {*}$tail $group_x(q) $row_y {middle bottom}]
+set diode_cell    [place Mdiode {*}$diode [expr {$core_left + $core_half}] [value $tail_i y2] {middle top}]
 set middle_x      [value $diode_cell cx]
 
 # x on the I side, or its mirror on the Q side
@@ -330,12 +222,12 @@ gate_bar $diode_cell
 gate_bar $tail_q
 hwire metal1 $ib_bar_y [value $tail_i x1] [value $tail_q x2] 0.34
 
-set tail_tap [tap p $spine(i) $spine(q) $tail_tap_y]
+set tail_tap [tap p $spine(i) $spine(q) $tail_tap_y $tap_height]
 foreach cell [list $tail_i $diode_cell $tail_q] {
     lassign [finger_bars $cell] source_y drain_y
     for {set i 0} {$i <= [value $cell nf]} {incr i 8} {
         vwire metal2 [finger $cell $i] $tail_tap $source_y $stub_width
-        via 1 [finger $cell $i] $tail_tap
+        vias 1 2 [finger $cell $i] $tail_tap
     }
     set tail_drain_y($cell) $drain_y
 }
@@ -353,7 +245,7 @@ foreach cell [list $tail_i $tail_q] net {tail_i tail_q} {
 # diode drain onto the gate bar, and up to the ib_sel track
 set diode_x [finger $diode_cell 1]
 drop_to one ib_sel $diode_x $tail_drain_y($diode_cell)
-via 1 $diode_x $ib_bar_y
+vias 1 2 $diode_x $ib_bar_y
 reach one ib_sel [expr {$diode_x + 2.0}]
 
 # ------------------------------------------------------------------------------
@@ -361,7 +253,7 @@ reach one ib_sel [expr {$diode_x + 2.0}]
 # ------------------------------------------------------------------------------
 
 set pair_tap_y    [expr {$channel_one + 0.2}]
-set pair_tap      [tap p $spine(i) $spine(q) $pair_tap_y]
+set pair_tap      [tap p $spine(i) $spine(q) $pair_tap_y $tap_height]
 set row_y         [expr {$pair_tap_y + $tap_height + 0.25}]
 
 proc slot {side k} {
@@ -373,11 +265,11 @@ set pair_order {dummy p n n p dummy}
 foreach side {i q} {
     foreach k {0 1 2 3 4 5} half {- 1 1 2 2 -} polarity $pair_order {
         if {$polarity eq "dummy"} {
-            set cell [place D${side}_$k $dummy [slot $side $k] $row_y]
+            set cell [place D${side}_$k {*}$dummy [slot $side $k] $row_y {middle bottom}]
             rect metal1 [expr {[value $cell cx] - 0.3}] $pair_tap [expr {[value $cell cx] + 0.3}] [value $cell y2]
             continue
         }
-        set cell [place M${side}_${polarity}_$half $input_half [slot $side $k] $row_y]
+        set cell [place M${side}_${polarity}_$half {*}$input_half [slot $side $k] $row_y {middle bottom}]
         set pair_cell($side,$k) $cell
     }
 }
@@ -393,7 +285,7 @@ foreach side {i q} {
         set gate_x [expr {$x - 0.52 * $outward($side)}]
         lassign [finger_bars $cell] source_y drain_y
         set bar_y [gate_bar $cell [expr {$x - 0.65 * $outward($side)}]]
-        via 1 $gate_x $bar_y
+        vias 1 2 $gate_x $bar_y
         drop_to two gate_${side}_$polarity $gate_x $bar_y
         drop_to two drain_${side}_$polarity $x $drain_y
         drop_to one tail_$side [expr {$x + 0.55 * $outward($side)}] $source_y
@@ -403,8 +295,8 @@ foreach side {i q} {
 foreach net {shield_0 shield_1 shield_2} {
     reach two $net [expr {$resistor(i,p) - 0.6}]
     reach two $net [expr {$resistor(q,p) + 0.6}]
-    stack $spine(i) [track_y two $net] 1 3
-    stack $spine(q) [track_y two $net] 1 3
+    vias 1 3 $spine(i) [track_y two $net]
+    vias 1 3 $spine(q) [track_y two $net]
 }
 
 # ------------------------------------------------------------------------------
@@ -412,7 +304,7 @@ foreach net {shield_0 shield_1 shield_2} {
 # ------------------------------------------------------------------------------
 
 set cascode_tap_y [expr {$channel_two + 0.2}]
-set cascode_tap   [tap p $spine(i) $spine(q) $cascode_tap_y]
+set cascode_tap   [tap p $spine(i) $spine(q) $cascode_tap_y $tap_height]
 set row_y         [expr {$cascode_tap_y + $tap_height + 0.25}]
 
 # straight and cross of the two halves land on opposite outputs, so out_p and
@@ -426,7 +318,7 @@ foreach side {i q} {
         if {$side eq "q"} {
             set k [expr {5 - $k}]
         }
-        set cell [place M${side}_${polarity}_$steer $cascode [slot $side $k] $row_y]
+        set cell [place M${side}_${polarity}_$steer {*}$cascode [slot $side $k] $row_y {middle bottom}]
         lappend cascodes [list $side $cell {*}$entry]
     }
 }
@@ -439,7 +331,7 @@ foreach entry $cascodes {
     set gate_x [expr {$x - 0.52 * $outward($side)}]
     lassign [finger_bars $cell] source_y drain_y
     set bar_y [gate_bar $cell [expr {$x - 0.65 * $outward($side)}]]
-    via 1 $gate_x $bar_y
+    vias 1 2 $gate_x $bar_y
     drop_to three ${side}_$steer $gate_x $bar_y
     drop_to two drain_${side}_$polarity [expr {$x + 0.55 * $outward($side)}] $source_y
     drop_to three $output $x $drain_y
@@ -471,27 +363,27 @@ set outputs      {code0_bar code1_bar i_dump i_straight i_cross q_dump q_straigh
 set decoder_left [expr {($group_x(i) + $group_x(q)) / 2.0 - 5.5 * $column_pitch}]
 set decoder_right [expr {$decoder_left + 11 * $column_pitch}]
 set logic_tap_y  [expr {$channel_three + 0.2}]
-set logic_tap    [tap p [expr {$decoder_left - 1.0}] [expr {$decoder_right + 1.0}] $logic_tap_y]
+set logic_tap    [tap p [expr {$decoder_left - 1.0}] [expr {$decoder_right + 1.0}] $logic_tap_y $tap_height]
 
 # pull-down row, gate channel, pull-up row with its well tap, stack channel
 set down_y       [expr {$logic_tap_y + $tap_height + 0.25}]
 for {set column 0} {$column < 12} {incr column} {
-    set pull_down($column) [place Mlogic_down_$column $logic_down \
-        [expr {$decoder_left + $column * $column_pitch}] $down_y]
+    set pull_down($column) [place Mlogic_down_$column {*}$logic_down \
+        [expr {$decoder_left + $column * $column_pitch}] $down_y {middle bottom}]
 }
 set middle_top   [channel middle [expr {[value $pull_down(0) y2] + 0.4}] {code0 code1 code0_bar code1_bar i_dump}]
 set up_y         [expr {$middle_top + 0.3}]
 set up_top       $up_y
 set column 0
 foreach entry $decoder {
-    set pull_up($column) [place Mlogic_up_$column [set [lindex $entry 1]] \
-        [expr {$decoder_left + $column * $column_pitch}] $up_y]
+    set pull_up($column) [place Mlogic_up_$column {*}[set [lindex $entry 1]] \
+        [expr {$decoder_left + $column * $column_pitch}] $up_y {middle bottom}]
     set up_top [expr {max($up_top, [value $pull_up($column) y2])}]
     incr column
 }
 set output_y     [expr {$up_top + 0.05}]
 set well_tap_y   [expr {$up_top + 0.3}]
-set well_tap     [tap n [expr {$decoder_left - 1.0}] [expr {$decoder_right + 1.0}] $well_tap_y]
+set well_tap     [tap n [expr {$decoder_left - 1.0}] [expr {$decoder_right + 1.0}] $well_tap_y $tap_height]
 set top_top      [channel top [expr {$well_tap_y + $tap_height + 0.5}] {{stack_i_s stack_i_c stack_q_s stack_q_c}}]
 rect nwell [expr {$decoder_left - 1.5}] $up_y [expr {$decoder_right + 1.5}] [expr {$well_tap_y + $tap_height + 0.3}]
 
@@ -505,8 +397,8 @@ foreach entry $decoder {
     # gate column from the pull-down's top contact to the pull-up's bottom one
     set down_gate [expr {[value $down cy] + 0.5 + 0.325}]
     set up_gate [expr {[value $up cy] - [value $up w] / 2.0 - 0.325}]
-    via 1 $x $down_gate
-    via 1 $x $up_gate
+    vias 1 2 $x $down_gate
+    vias 1 2 $x $up_gate
     vwire metal2 $x $down_gate $up_gate $stub_width
 
     # the unused contacts alone would be under the metal1 minimum area
@@ -514,18 +406,18 @@ foreach entry $decoder {
     rect metal1 [expr {$x - 0.145}] [expr {$up_top + 0.16}] [expr {$x + 0.145}] [expr {$up_top + 0.5}]
     set down_bottom [expr {[value $down cy] - 0.5}]
     rect metal1 [expr {$x - 0.145}] [expr {$down_bottom - 0.16}] [expr {$x + 0.145}] [expr {$down_bottom - 0.5}]
-    via 2 $x [track_y middle $gate_net]
+    vias 2 3 $x [track_y middle $gate_net]
     reach middle $gate_net $x
 
     foreach side {0 1} net $up_nets {
         set finger_x [finger $up $side]
-        via 1 $finger_x [value $up cy]
+        vias 1 2 $finger_x [value $up cy]
         if {$net eq "vdd"} {
             vwire metal2 $finger_x [value $up cy] $well_tap $stub_width
-            via 1 $finger_x $well_tap
+            vias 1 2 $finger_x $well_tap
         } elseif {$net in $outputs} {
             vwire metal2 $finger_x [value $up cy] $output_y $stub_width
-            stack $finger_x $output_y 2 4
+            vias 2 4 $finger_x $output_y
             set output_x($net) $finger_x
         } else {
             drop_to top $net $finger_x [value $up cy]
@@ -533,10 +425,10 @@ foreach entry $decoder {
     }
     foreach side {0 1} net $down_nets {
         set finger_x [finger $down $side]
-        via 1 $finger_x [value $down cy]
+        vias 1 2 $finger_x [value $down cy]
         if {$net eq "vss"} {
             vwire metal2 $finger_x [value $down cy] $logic_tap $stub_width
-            via 1 $finger_x $logic_tap
+            vias 1 2 $finger_x $logic_tap
         } else {
             drop_to three $net $finger_x [value $down cy]
         }
@@ -549,10 +441,10 @@ foreach entry $decoder {
 foreach net $outputs {
     set x $output_x($net)
     vwire metal4 $x [expr {[track_y three $net] - 0.2}] [expr {$output_y + 0.2}] 0.4
-    via 3 $x [track_y three $net]
+    vias 3 4 $x [track_y three $net]
     reach three $net $x
     if {[dict exists $channels middle $net]} {
-        via 3 $x [track_y middle $net]
+        vias 3 4 $x [track_y middle $net]
         reach middle $net $x
     }
 }
@@ -568,8 +460,8 @@ proc plate {cell} {
 
 set decoder_middle [expr {($decoder_left + $decoder_right) / 2.0}]
 set passive_y      [expr {$top_top + 4.0}]
-set tune_a [place Ctune_a $tune_cap [expr {$decoder_middle - 9.0}] $passive_y]
-set tune_b [place Ctune_b $tune_cap [expr {$decoder_middle + 9.0}] $passive_y]
+set tune_a [place Ctune_a {*}$tune_cap [expr {$decoder_middle - 9.0}] $passive_y {middle bottom}]
+set tune_b [place Ctune_b {*}$tune_cap [expr {$decoder_middle + 9.0}] $passive_y {middle bottom}]
 
 # out_p rises on the left to the top plate of Ctune_a and crosses under to
 # the bottom plate of Ctune_b; out_n mirrors it
@@ -582,19 +474,19 @@ foreach net {out_p out_n} plates [list [list $tune_a $tune_b] [list $tune_b $tun
     lassign $plates top bottom
     set x $riser($net)
     reach three $net $x
-    via 2 $x [track_y three $net]
+    vias 2 3 $x [track_y three $net]
     vwire metal2 $x [track_y three $net] $under($net) $stub_width
-    stack $x $riser_stack 2 4
+    vias 2 4 $x $riser_stack
     vwire metal4 $x $riser_stack [expr {[value $top y1] + 1.0}] 0.6
-    via 2 $x $under($net)
+    vias 2 3 $x $under($net)
 
     # the bottom plate is entered from below, clear of the MiM layer
     set across [value $bottom cx]
     set entry [expr {[value $bottom y1] - 0.5}]
     hwire metal3 $under($net) $x $across $track_width
-    via 2 $across $under($net)
+    vias 2 3 $across $under($net)
     vwire metal2 $across $under($net) $entry $stub_width
-    via 2 $across $entry
+    vias 2 3 $across $entry
     vwire metal3 $across [expr {$entry - 0.2}] [value $bottom y1] 0.4
 }
 
@@ -602,8 +494,8 @@ foreach net {out_p out_n} plates [list [list $tune_a $tune_b] [list $tune_b $tun
 # Centre tap: Rcentre from the well tap, Ccentre to vss
 # ------------------------------------------------------------------------------
 
-set centre_cap_cell [place Ccentre $centre_cap [expr {[value $tune_b x2] + 2.0}] $passive_y {left bottom}]
-set centre_res_cell [place Rcentre $centre_res [expr {[value $centre_cap_cell x1] + 4.0}] \
+set centre_cap_cell [place Ccentre {*}$centre_cap [expr {[value $tune_b x2] + 2.0}] $passive_y {left bottom}]
+set centre_res_cell [place Rcentre {*}$centre_res [expr {[value $centre_cap_cell x1] + 4.0}] \
     [expr {$well_tap + 1.0}] {middle top}]
 
 # resistor end contacts, from the drawn cell
@@ -614,7 +506,7 @@ proc res_ends {cell} {
 lassign [res_ends $centre_res_cell] centre_bottom centre_top
 set centre_x [value $centre_res_cell cx]
 hwire metal1 $well_tap [expr {$decoder_right + 0.8}] $centre_x 0.3
-stack $centre_x $centre_bottom 1 4
+vias 1 4 $centre_x $centre_bottom
 lassign [plate $centre_cap_cell] - plate_bottom
 vwire metal4 $centre_x $centre_bottom [expr {$plate_bottom + 0.6}] 0.6
 
@@ -622,9 +514,9 @@ vwire metal4 $centre_x $centre_bottom [expr {$plate_bottom + 0.6}] 0.6
 set centre_vss [expr {[value $centre_cap_cell x2] - 3.0}]
 set entry [expr {[value $centre_cap_cell y1] - 0.5}]
 hwire metal1 $logic_tap [expr {$decoder_right + 0.8}] $centre_vss 0.3
-via 1 $centre_vss $logic_tap
+vias 1 2 $centre_vss $logic_tap
 vwire metal2 $centre_vss $logic_tap $entry $stub_width
-via 2 $centre_vss $entry
+vias 2 3 $centre_vss $entry
 vwire metal3 $centre_vss [expr {$entry - 0.2}] [value $centre_cap_cell y1] 0.4
 
 # ------------------------------------------------------------------------------
@@ -637,7 +529,7 @@ set vdd_drop [expr {$decoder_right + 3.5}]
 hwire metal1 $well_tap [expr {$decoder_right + 0.8}] [expr {$vdd_drop + 0.2}] 0.3
 hwire metal1 $well_tap [expr {$decoder_left - 3.7}] [expr {$decoder_left - 0.8}] 0.3
 foreach x [list $vdd_drop [expr {$decoder_left - 3.5}]] {
-    via 1 $x $well_tap
+    vias 1 2 $x $well_tap
     drop_to three vdd $x $well_tap
 }
 
@@ -652,7 +544,7 @@ hwire metal1 $logic_tap $spine(i) [expr {$decoder_left - 0.8}] 0.3
 set cap_top    [expr {$tail_tap_y - 1.5}]
 set run(p)     [expr {$cap_top - $cap_height - 1.8}]
 set run(n)     [expr {$run(p) - $track_pitch}]
-set bias_cell  [place Cbias $bias_cap $middle_x [expr {$run(n) - 1.8}] {middle top}]
+set bias_cell  [place Cbias {*}$bias_cap $middle_x [expr {$run(n) - 1.8}] {middle top}]
 set bias_bus   [expr {[value $bias_cell y1] - 1.5}]
 set vss_bus    [expr {$bias_bus - 1.8}]
 set input_edge [expr {$vss_bus - 1.5}]
@@ -664,7 +556,7 @@ foreach side {i q} {
     foreach polarity {p n} offset {1.5 0.5} {
         set net ${side}_$polarity
         set x [side_x $side [expr {$middle_x - $offset * $cap_pitch}]]
-        set cell [place Ccouple_$net $coupling_cap $x $cap_top {middle top}]
+        set cell [place Ccouple_$net {*}$coupling_cap $x $cap_top {middle top}]
 
         # the bottom plate's contact strip faces outwards on both sides
         if {$side eq "i"} {
@@ -676,9 +568,9 @@ foreach side {i q} {
         set down $descent($side,$polarity)
 
         reach two $gate_net $down
-        via 2 $down [track_y two $gate_net]
+        vias 2 3 $down [track_y two $gate_net]
         vwire metal2 $down [track_y two $gate_net] $run($polarity) $stub_width
-        via 2 $down $run($polarity)
+        vias 2 3 $down $run($polarity)
         hwire metal3 $run($polarity) $down $x $track_width
         vwire metal3 $x [expr {$run($polarity) - 0.2}] [value $cell y1] 0.4
 
@@ -688,39 +580,39 @@ foreach side {i q} {
 
         # gate resistor from the gate track down to the bias bus
         set x $resistor($side,$polarity)
-        set cell [place Rgate_$net $gate_res $x [expr {$bias_bus - 1.08}]]
+        set cell [place Rgate_$net {*}$gate_res $x [expr {$bias_bus - 1.08}] {middle bottom}]
         lassign [res_ends $cell] bias_end gate_end
-        via 1 $x $gate_end
+        vias 1 2 $x $gate_end
         drop_to two $gate_net $x $gate_end
-        via 1 $x $bias_end
+        vias 1 2 $x $bias_end
     }
 }
 hwire metal2 $bias_bus $divider(i,0) $divider(q,0) 0.4
 
 # divider: Rbias_top from vdd on the I side, Rbias_bottom on the Q side as
 # two halves in series to vss
-set top_cell [place Rbias_top $top_res $divider(i,0) [expr {$bias_bus - 1.08}]]
+set top_cell [place Rbias_top {*}$top_res $divider(i,0) [expr {$bias_bus - 1.08}] {middle bottom}]
 lassign [res_ends $top_cell] bias_end vdd_end
-via 1 $divider(i,0) $bias_end
-via 1 $divider(i,0) $vdd_end
+vias 1 2 $divider(i,0) $bias_end
+vias 1 2 $divider(i,0) $vdd_end
 drop_to three vdd $divider(i,0) $vdd_end
-set upper_half [place Rbias_bottom_a $bottom_res $divider(q,0) [expr {$bias_bus - 1.08}]]
-set lower_half [place Rbias_bottom_b $bottom_res $divider(q,1) [expr {$bias_bus - 1.08}]]
+set upper_half [place Rbias_bottom_a {*}$bottom_res $divider(q,0) [expr {$bias_bus - 1.08}] {middle bottom}]
+set lower_half [place Rbias_bottom_b {*}$bottom_res $divider(q,1) [expr {$bias_bus - 1.08}] {middle bottom}]
 lassign [res_ends $upper_half] bias_end join_end
-via 1 $divider(q,0) $bias_end
+vias 1 2 $divider(q,0) $bias_end
 hwire metal1 $join_end $divider(q,0) $divider(q,1) 0.6
 vwire metal1 $divider(q,1) $vss_bus $bias_end 0.6
 
 # Cbias: top plate from the bias bus, bottom plate from the vss bus
 set bias_x [expr {$middle_x - 2.0}]
-stack $bias_x $bias_bus 2 4
+vias 2 4 $bias_x $bias_bus
 lassign [plate $bias_cell] - plate_bottom
 vwire metal4 $bias_x $bias_bus [expr {$plate_bottom + 0.6}] 0.6
 set vss_x [expr {$middle_x + 2.0}]
 set entry [expr {[value $bias_cell y1] - 0.5}]
 vwire metal1 $vss_x $vss_bus $entry 0.4
-via 1 $vss_x $entry
-via 2 $vss_x $entry
+vias 1 2 $vss_x $entry
+vias 2 3 $vss_x $entry
 vwire metal3 $vss_x [expr {$entry - 0.2}] [value $bias_cell y1] 0.4
 
 # vss bus along the bottom, spines up both sides; the outputs run between
@@ -732,7 +624,7 @@ foreach side {i q} {
 foreach net {shield_3 shield_4} {
     foreach side {i q} {
         reach three $net $spine($side)
-        stack $spine($side) [track_y three $net] 1 3
+        vias 1 3 $spine($side) [track_y three $net]
     }
 }
 
@@ -743,26 +635,24 @@ foreach net {shield_3 shield_4} {
 reach middle code0 [expr {$decoder_left - 4.0}]
 reach middle code1 [expr {$decoder_left - 4.0}]
 draw_tracks
+draw_vias
 
-make_port vdd    metal3 $vdd_drop [track_y three vdd] 1
-make_port vss    metal1 $spine(i) [expr {$tail_tap_y + 0.3}] 2
+pin vdd    metal3 $vdd_drop [track_y three vdd] 1
+pin vss    metal1 $spine(i) [expr {$tail_tap_y + 0.3}] 2
 foreach net {i_p q_p i_n q_n} index {3 4 5 6} {
-    make_port $net metal4 $input_x($net) [expr {$input_edge + 0.6}] $index
+    pin $net metal4 $input_x($net) [expr {$input_edge + 0.6}] $index
 }
-make_port code0  metal3 [expr {$decoder_left - 4.0}] [track_y middle code0] 7
-make_port code1  metal3 [expr {$decoder_left - 4.0}] [track_y middle code1] 8
-make_port ib_sel metal3 [expr {$diode_x + 2.0}] [track_y one ib_sel] 9
+pin code0  metal3 [expr {$decoder_left - 4.0}] [track_y middle code0] 7
+pin code1  metal3 [expr {$decoder_left - 4.0}] [track_y middle code1] 8
+pin ib_sel metal3 [expr {$diode_x + 2.0}] [track_y one ib_sel] 9
 foreach net {ct_sel out_p out_n} cell [list $centre_cap_cell $tune_a $tune_b] index {10 11 12} {
     lassign [plate $cell] x1 y1 x2 y2
-    make_port $net metal4 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $index
+    pin $net metal4 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $index
 }
 
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
-set folder [file join [file dirname [file dirname [file normalize [info script]]]] build layout]
-file mkdir $folder
-select top cell
-gds write [file join $folder gq_selector.gds]
+write_gds gq_selector
 quit -noprompt
