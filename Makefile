@@ -31,7 +31,7 @@ $(BUILD)/cosim/gq_sequencer_cosim.vvp: netlist/gq_sequencer_cosim.sv rtl/gq_sequ
 # Layout
 # ------------------------------------------------------------------------------
 
-LAYOUTS := gq_ppf gq_selector
+LAYOUTS := gq_ppf gq_selector gq_outamp gq_vco
 
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
@@ -39,6 +39,12 @@ $(BUILD)/layout/%.gds: layout/%.tcl scripts/layout.tcl
 	tclsh scripts/layout.tcl $*
 
 $(LAYOUTS:%=$(BUILD)/layout/%.gds): layout/draw.tcl
+
+# the oscillator's netlist with its arrays merged, for simulation
+layout: $(BUILD)/layout/gq_vco.spice
+
+$(BUILD)/layout/gq_vco.spice: $(BUILD)/layout/gq_vco.gds $(BUILD)/xschem/gq_vco.spice scripts/extract_merged.tcl
+	tclsh scripts/extract_merged.tcl gq_vco
 
 # views in doc/plots, outside CI; needs KLayout's Python module
 layout_plots: $(LAYOUTS:%=doc/plots/%_layout.png)

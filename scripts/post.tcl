@@ -322,6 +322,93 @@ proc post::detector_offset {records} {
     figure peak_v $peak
 }
 
+# Amplifier alone: swing of lo_p - lo_n in two back-to-back windows at the
+# drive the run was brought to. A run whose drive missed its target, or whose
+# windows disagree by more than 2 %, has no swing.
+proc post::outamp_swing {records} {
+    lassign [measure::record $records target] target found
+    if {$target eq "" || $found eq "" || $target <= 0} {
+        error "target line needs a positive VPPD and a found flag"
+    }
+    set table [measure::phasors $records]
+    set swings [dict create]
+    foreach record [measure::records $records swing] {
+        if {[llength $record] != 2} {
+            error "swing line '$record' needs WINDOW VPPD"
+        }
+        lassign $record window value
+        if {$window ni {0 1}} {
+            error "swing of window $window, expected 0 or 1"
+        }
+        if {[dict exists $swings $window]} {
+            error "swing of window $window printed twice"
+        }
+        dict set swings $window $value
+    }
+    set drives {}
+    foreach window {0 1} {
+        if {![dict exists $swings $window]} {
+            error "no swing for window $window"
+        }
+        lassign [measure::phasor $table drive$window] start stop cosine sine
+        lappend drives [expr {2.0 * [measure::amplitude $start $stop $cosine $sine]}]
+    }
+    set values [dict values $swings]
+    set drive [tcl::mathfunc::min {*}$drives]
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    puts [format "drive %.4f and %.4f Vppd against %.4f, swing %.4f and %.4f Vppd" \
+              {*}$drives $target {*}$values]
+    figure drive_vppd $drive
+    foreach value $drives {
+        if {!$found || abs($value / $target - 1.0) > 0.01} {
+            puts "drive off its target"
+            figure swing_vppd nan
+            return
+        }
+    }
+    if {$low <= 0 || $high / $low - 1.0 > 0.02} {
+        puts "swing not settled"
+        figure swing_vppd nan
+        return
+    }
+    figure swing_vppd $low
+}
+
+# Oscillator alone, free-running at both ends of the control range: the
+# smaller margin of the two ends past the band, in MHz
+proc post::vco_range {records} {
+    set supply [lindex [measure::record $records supply] 0]
+    set ends [measure::records $records freerun]
+    if {[llength $ends] != 2} {
+        error "vco_range needs two raw freerun lines, found [llength $ends]"
+    }
+    foreach end $ends {
+        if {[llength $end] != 3} {
+            error "freerun line '$end' needs VCTRL HZ VPPD"
+        }
+    }
+    lassign [lsort -real -index 0 $ends] low high
+    foreach end [list $low $high] expected [list 0.1 [expr {$supply - 0.1}]] {
+        if {abs([lindex $end 0] - $expected) > 1e-3} {
+            error "freerun at vctrl [lindex $end 0] V, expected $expected V"
+        }
+    }
+    puts [format "f0 %.2f MHz at %.2f V, %.2f MHz at %.2f V; swing %.3f and %.3f Vppd" \
+              [expr {[lindex $low 1] / 1e6}] [lindex $low 0] [expr {[lindex $high 1] / 1e6}] [lindex $high 0] \
+              [lindex $low 2] [lindex $high 2]]
+    if {[lindex $low 1] <= 0 || [lindex $high 1] <= 0} {
+        puts "oscillator dead at an end of the control range"
+        figure cover_mhz nan
+        return
+    }
+    set below [expr {2320.0 - [lindex $low 1] / 1e6}]
+    set above [expr {[lindex $high 1] / 1e6 - 2560.0}]
+    figure low_mhz [expr {[lindex $low 1] / 1e6}]
+    figure high_mhz [expr {[lindex $high 1] / 1e6}]
+    figure cover_mhz [expr {min($below, $above)}]
+}
+
 proc post::linearity {records} {
     set names {error_deg error55_deg}
     if {![centred $records $names]} {
@@ -402,7 +489,7 @@ proc post::finerange {records} {
 # Main
 # ------------------------------------------------------------------------------
 
-set benches {function_tt function quadrant quadmc ppf_quadrature selector_step detector_offset settling readback linearity finerange}
+set benches {function_tt function quadrant quadmc ppf_quadrature selector_step outamp_swing vco_range detector_offset settling readback linearity finerange}
 if {[llength $argv] < 1 || [lindex $argv 0] ni $benches} {
     puts stderr "usage: tclsh scripts/post.tcl BENCH \[LOG\], BENCH one of: $benches"
     exit 2

@@ -19,13 +19,14 @@ T {W 30: 1.5 mA, tank DC near 0.8 V} -300 490 0 0 0.2 0.2 {}
 T {matches MP} 660 490 0 0 0.2 0.2 {}
 T {L 0.18 minimum: Q 16 at 2.44 GHz, 280 fingers} -60 85 0 0 0.2 0.2 {}
 T {matches CVP} 490 85 0 0 0.2 0.2 {}
-T {0.62 pF fixed: puts the band centre mid-range} -360 320 0 0 0.2 0.2 {}
+T {W 13, 0.35 pF: with the drawn core's 0.28 pF
+a side of wiring, the band of the former 0.62 pF} -360 320 0 0 0.2 0.2 {}
 T {matches CFP} 720 320 0 0 0.2 0.2 {}
 T {Each varactor overrides the kit format and passes m = VM alone.
 The kit line passes VM and m together, which counts the fingers twice.} -360 660 0 0 0.2 0.2 {}
-T {The gate (c0) is on the tank and the n-well (c1) on vctrl. Each finger
-has its own n-well, and their junction to the substrate (about 1.1 pF a side,
-simulated in gq_analog) would pull the tank below the band.} -360 710 0 0 0.2 0.2 {}
+T {The gate (c0) is on the tank and the n-well (c1) on vctrl. The drawn wells
+are joined in columns of 14 fingers, and their junction to the substrate (about
+1.5 pF a side at 0 V, simulated in gq_analog) would pull the tank below the band.} -360 710 0 0 0.2 0.2 {}
 N 60 -500 180 -500 {lab=vdd}
 N 180 -500 420 -500 {lab=vdd}
 N 180 -500 180 -430 {lab=vdd}
@@ -122,7 +123,7 @@ C {sky130_fd_pr/cap_var_lvt.sym} 150 0 3 0 {name=CVP model=cap_var_lvt W=2 L=0.1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@VM"}
 C {sky130_fd_pr/cap_var_lvt.sym} 450 0 1 1 {name=CVN model=cap_var_lvt W=2 L=0.18 VM=280 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@VM"}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 280 0 0 {name=CFP model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 280 0 0 {name=CFN model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 280 0 0 {name=CFP model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 280 0 0 {name=CFN model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 170 70 0 0 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 430 70 0 1 {name=l2 sig_type=std_logic lab=vss}
