@@ -37,47 +37,92 @@ setplot
 .include lib/centre.inc
 
 if centred gt 0
-  * detuning steps that shrink towards the lock edge, where the phase moves
-  * fastest: eight up, back to the centre for two dwells, eight down
+  * Each side walks out from the centre in its own run, in detuning steps
+  * that shrink towards the lock edge, where the phase moves fastest, and
+  * stops one step after its lock is lost. A side still locked at its last
+  * step has not reached its edge.
   setplot const
-  compose detuning values 20e6 38e6 52e6 62e6 69e6 75e6 80e6 85e6
-  let steps  = length(detuning)
-  let levels = vector(2*steps + 3)
-  let levels[0] = vcentre
-  let level = 1
-  while level le steps
-    let pick = level - 1
-    let levels[level] = vcentre + detuning[pick]/slope
-    let level = level + 1
-  end
-  let levels[level] = vcentre
-  let level = level + 1
-  let levels[level] = vcentre
-  let level = level + 1
-  while level lt 2*steps + 3
-    let pick = level - steps - 3
-    let levels[level] = vcentre - detuning[pick]/slope
-    let level = level + 1
-  end
-  let onset  = 30n
-  let dwell = 20n
+  compose detuning values 20e6 38e6 52e6 62e6 69e6 75e6 80e6 85e6 90e6 95e6 100e6 105e6 110e6 115e6 120e6 125e6 130e6 135e6 140e6
+  let most_steps = length(detuning)
+  let onset    = 30n
+  let dwell    = 20n
+  let run_end  = onset + (most_steps + 1)*dwell
+  let setting  = 0
+  let up_steps = 0
   setplot
 
-  alter @vref[sin] = [ 0 $&ref_peak $&fref ]
-  .include lib/stair.inc
-  tran $&tstep 410n 0 $&tstep
+  foreach side 1 -1
+    let sign_of   = $side
+    let level_now = vcentre
+    let stop_at   = onset + dwell
+    let step      = 0
+    let walking   = 1
+    alter @vref[sin] = [ 0 $&ref_peak $&fref ]
+    alter @vctl[pwl] = [ 0 $&vcentre ]
+    delete all
+    stop when time > $&stop_at
+    tran $&tstep $&run_end 0 $&tstep
 
-  let setting = 0
-  while setting lt 2*steps + 3
-    let level_now = levels[setting]
-    echo "raw setting 0 $&setting $&level_now"
-    let ta = onset + (setting + 1)*dwell - 2*periods/fref - 0.5n
-    set prefix = n{$&setting}a
-    .include lib/window.inc
-    let ta = onset + (setting + 1)*dwell - periods/fref - 0.5n
-    set prefix = n{$&setting}b
-    .include lib/window.inc
+    while walking gt 0
+      echo "raw setting 0 $&setting $&level_now"
+
+      * two windows at the end of the dwell, and whether they agree
+      let sig = v(lo_p) - v(lo_n)
+      let tb = stop_at - periods/fref - 0.5n
+      let ta = tb - periods/fref
+      set tag = n{$&setting}a_lo
+      .include lib/phasor.inc
+      let lo_a = phasor_deg
+      let peak_a = 2*sqrt(int_cos^2 + int_sin^2)/(tb - ta)
+      let ta = tb
+      let tb = ta + periods/fref
+      set tag = n{$&setting}b_lo
+      .include lib/phasor.inc
+      let lo_b = phasor_deg
+      let peak_b = 2*sqrt(int_cos^2 + int_sin^2)/(tb - ta)
+      let sig = v(ref_src)
+      let tb = stop_at - periods/fref - 0.5n
+      let ta = tb - periods/fref
+      set tag = n{$&setting}a_ref
+      .include lib/phasor.inc
+      let ref_a = phasor_deg
+      let ta = tb
+      let tb = ta + periods/fref
+      set tag = n{$&setting}b_ref
+      .include lib/phasor.inc
+      let drift = (lo_b - phasor_deg) - (lo_a - ref_a)
+      let drift = drift - 360*ceil((drift - 180)/360)
+      let held = (abs(drift) le 2) and (peak_a ge 0.1) and (peak_b ge 0.1)
+
+      if (held eq 0) or (step ge most_steps)
+        let walking = 0
+      else
+        let level_next = vcentre + sign_of*detuning[step]/slope
+        if level_next lt 0
+          let level_next = 0
+        end
+        if level_next gt vsup
+          let level_next = vsup
+        end
+        let ramp_to = stop_at + 100p
+        alter @vctl[pwl] = [ 0 $&level_now $&stop_at $&level_now $&ramp_to $&level_next ]
+        let level_now = level_next
+        let stop_at = stop_at + dwell
+        let step = step + 1
+        let setting = setting + 1
+        delete all
+        stop when time > $&stop_at
+        resume
+      end
+    end
+
+    if sign_of gt 0
+      let up_steps = step
+    else
+      echo "raw stair $&up_steps $&step"
+    end
     let setting = setting + 1
+    destroy all
   end
 end
 .endc

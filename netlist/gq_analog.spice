@@ -55,11 +55,13 @@ cw_vctrl    vctrl   vss  10f
 * Varactor wells
 * ------------------------------------------------------------------------------
 
-* The kit's generator draws each varactor finger in its own n-well, so each
-* array of 280 fingers has 1230 um2 of well and 2475 um of well edge. The
-* wells sit on vctrl, and their junction to the substrate is about 1.5 pF a
-* side at 0 V. The kit's model card is included by the sign-off configuration.
-dwell_p     vss     vctrl  sky130_fd_pr__model__parasitic__diode_ps2nw  area=1230 pj=2475
-dwell_n     vss     vctrl  sky130_fd_pr__model__parasitic__diode_ps2nw  area=1230 pj=2475
+* Each drawn varactor array has 1744 um2 of n-well and 2370 um of well edge
+* on vctrl, whose junction to the substrate is about 1.5 pF a side at 0 V.
+* Magic extracts only a fixed 0.24 pF a side of it, so the kit's junction is
+* added here and the extracted part is counted twice, on the slow side for
+* the vctrl node. The kit's model card is included by the sign-off
+* configuration.
+dwell_p     vss     vctrl  sky130_fd_pr__model__parasitic__diode_ps2nw  area=1744 pj=2370
+dwell_n     vss     vctrl  sky130_fd_pr__model__parasitic__diode_ps2nw  area=1744 pj=2370
 
 .ends gq_analog

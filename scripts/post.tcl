@@ -452,44 +452,87 @@ proc post::linearity {records} {
 }
 
 # Largest fine phase from the centre reached while still locked, walking out
-# one side from setting first to last
+# one side from setting first to last, and whether a step past it unlocked
 proc post::reach {table first last} {
     if {![measure::locked $table n${first}a n${first}b]} {
-        return -1
+        return {-1 0}
     }
     set centre [measure::window_phase $table n${first}b]
     set reach 0.0
     for {set setting [expr {$first + 1}]} {$setting <= $last} {incr setting} {
         if {![measure::locked $table n${setting}a n${setting}b]} {
-            break
+            return [list $reach 1]
         }
         set moved [measure::wrap [expr {[measure::window_phase $table n${setting}b] - $centre}]]
         set reach [expr {max($reach, abs($moved))}]
     }
-    return $reach
+    return [list $reach 0]
 }
 
+# Settings 0 to UP_STEPS walk up from the centre and the next DOWN_STEPS + 1
+# walk down from it; a side whose last step is still locked did not reach the
+# lock edge, and its reach is then only a lower bound
 proc post::finerange {records} {
     if {![centred $records {range_deg}]} {
         return
     }
+    set stair [measure::record $records stair]
+    if {[llength $stair] != 2 || ![string is integer -strict [lindex $stair 0]] \
+            || ![string is integer -strict [lindex $stair 1]]} {
+        error "stair line '$stair' needs UP_STEPS DOWN_STEPS"
+    }
+    lassign $stair up_steps down_steps
     set table [measure::phasors $records]
-    set up [reach $table 0 8]
-    set down [reach $table 10 18]
+    lassign [reach $table 0 $up_steps] up up_edge
+    set first [expr {$up_steps + 1}]
+    lassign [reach $table $first [expr {$first + $down_steps}]] down down_edge
     puts [format "reach: %.2f deg up, %.2f deg down" $up $down]
     if {$up < 0 || $down < 0} {
         puts "centre: not locked"
         figure range_deg nan
         return
     }
+    foreach side {up down} edge [list $up_edge $down_edge] {
+        if {!$edge} {
+            puts "$side: lock edge not reached, still locked at the last step"
+        }
+    }
     figure range_deg [expr {min($up, $down)}]
+}
+
+# Worst reflection of ref_in over the points of the AC run, in dB
+proc post::return_loss {records} {
+    set points [measure::records $records reflection]
+    if {[llength $points] == 0} {
+        error "no raw reflection line"
+    }
+    set worst -inf
+    foreach point $points {
+        if {[llength $point] != 3} {
+            error "reflection line '$point' needs HERTZ REAL IMAG"
+        }
+        lassign $point hertz real imaginary
+        foreach value $point {
+            if {![string is double -strict $value]} {
+                error "reflection line '$point' is not numeric"
+            }
+        }
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$magnitude <= 0.0 || $magnitude > 1.0} {
+            error "reflection magnitude $magnitude at $hertz Hz is outside (0, 1]"
+        }
+        set decibels [expr {20.0 * log10($magnitude)}]
+        puts [format "%.4f GHz: %.2f dB" [expr {$hertz / 1e9}] $decibels]
+        set worst [expr {max($worst, $decibels)}]
+    }
+    figure return_loss_db $worst
 }
 
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
-set benches {function_tt function quadrant quadmc ppf_quadrature selector_step outamp_swing vco_range detector_offset settling readback linearity finerange}
+set benches {function_tt function quadrant quadmc ppf_quadrature selector_step detector_offset settling readback linearity finerange outamp_swing vco_range return_loss}
 if {[llength $argv] < 1 || [lindex $argv 0] ni $benches} {
     puts stderr "usage: tclsh scripts/post.tcl BENCH \[LOG\], BENCH one of: $benches"
     exit 2

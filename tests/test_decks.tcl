@@ -190,21 +190,91 @@ test post_settling_known {
     near [dict get $figures control_error_deg] 2 1e-3
 }
 
-test post_finerange_known {
+# Phases of a finerange staircase of up and down steps: the centre at 10
+# degrees, the up side climbing by up_rate a step and the down side falling by
+# down_rate, each side unlocking (a drifting window) at its step `slip`, or
+# never where slip is 0
+proc stair_phases {up_steps down_steps up_rate down_rate up_slip down_slip} {
     set phases {}
-    for {set setting 0} {$setting <= 18} {incr setting} {
-        if {$setting <= 8} {
-            set phase [expr {$setting <= 6 ? 10 + 7 * $setting : 10 + 42 + 50 * ($setting - 6)}]
-        } elseif {$setting <= 10} {
+    set first [expr {$up_steps + 1}]
+    for {set setting 0} {$setting <= $first + $down_steps} {incr setting} {
+        set drift 0
+        if {$setting <= $up_steps} {
+            set phase [expr {10 + $up_rate * $setting}]
+            if {$up_slip > 0 && $setting >= $up_slip} {
+                set drift 10
+            }
+        } elseif {$setting == $first} {
             set phase 10
         } else {
-            set phase [expr {10 - 6 * ($setting - 10)}]
+            set step [expr {$setting - $first}]
+            set phase [expr {10 - $down_rate * $step}]
+            if {$down_slip > 0 && $step >= $down_slip} {
+                set drift 10
+            }
+        }
+        lappend phases n${setting}a [expr {$phase - $drift}] n${setting}b $phase
+    }
+    return [raw_windows $phases]
+}
+
+proc finerange_output {lines} {
+    global root scratch
+    set log [file join $scratch post_finerange_output.log]
+    set handle [open $log w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    return [exec tclsh [file join $root scripts post.tcl] finerange $log]
+}
+
+test post_finerange_known {
+    set phases {}
+    for {set setting 0} {$setting <= 17} {incr setting} {
+        if {$setting <= 8} {
+            set phase [expr {$setting <= 6 ? 10 + 7 * $setting : 10 + 42 + 50 * ($setting - 6)}]
+        } elseif {$setting == 9} {
+            set phase 10
+        } else {
+            set phase [expr {10 - 6 * ($setting - 9)}]
         }
         set drift [expr {$setting == 7 ? 10 : 0}]
         lappend phases n${setting}a [expr {$phase - $drift}] n${setting}b $phase
     }
-    set figures [run_post finerange [list $centred_line {*}[raw_windows $phases]]]
+    set figures [run_post finerange [list $centred_line "raw stair 8 8" {*}[raw_windows $phases]]]
     near [dict get $figures range_deg] 42 1e-3
+}
+
+test post_finerange_uneven_stairs {
+    # up: 8 a step, slips at step 4, so 24; down: 5 a step over 7 steps, 35
+    set lines [list $centred_line "raw stair 5 7" {*}[stair_phases 5 7 8 5 4 0]]
+    near [dict get [run_post finerange $lines] range_deg] 24 1e-3
+    # the sides swapped: up 5 a step over 7 steps, down 8 a step slipping at 4
+    set lines [list $centred_line "raw stair 7 5" {*}[stair_phases 7 5 5 8 0 4]]
+    near [dict get [run_post finerange $lines] range_deg] 24 1e-3
+    # the down side ending later than the up side is read to its end
+    set lines [list $centred_line "raw stair 3 9" {*}[stair_phases 3 9 20 4 0 0]]
+    near [dict get [run_post finerange $lines] range_deg] 36 1e-3
+}
+
+test post_finerange_edge_not_reached {
+    set output [finerange_output [list $centred_line "raw stair 4 6" {*}[stair_phases 4 6 9 7 3 0]]]
+    if {![string match "*down: lock edge not reached*" $output]} {
+        error "no plain line for the unreached down edge in: $output"
+    }
+    if {[string match "*up: lock edge not reached*" $output]} {
+        error "the up side slipped, yet its edge is called unreached: $output"
+    }
+    if {![regexp {range_deg = 18(\.0+)?\n} "$output\n"]} {
+        error "range_deg is not the up side's 18 degrees: $output"
+    }
+}
+
+test post_finerange_stair_line {
+    set windows [stair_phases 4 6 9 7 3 0]
+    fails {run_post finerange [list $centred_line {*}$windows]} "*"
+    fails {run_post finerange [list $centred_line "raw stair 4" {*}$windows]} "*"
+    fails {run_post finerange [list $centred_line "raw stair four 6" {*}$windows]} "*"
+    fails {run_post finerange [list $centred_line "raw stair 4 6" "raw stair 4 6" {*}$windows]} "*"
 }
 
 test post_readback_known {

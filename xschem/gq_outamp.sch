@@ -22,7 +22,8 @@ T {L 3.72, 284 ohm,
 1.15 mA drops 0.33 V} 790 -225 0 0 0.2 0.2 {}
 T {L 3.72, 284 ohm,
 1.15 mA drops 0.33 V} 1040 -225 0 0 0.2 0.2 {}
-T {W 70, switches 2.3 mA
+T {W 70 in 8 fingers,
+switches 2.3 mA
 on 0.3 V peak} 790 140 0 0 0.2 0.2 {}
 T {W 70, switches 2.3 mA
 on 0.3 V peak} 1030 140 0 0 0.2 0.2 {}
@@ -36,7 +37,8 @@ T {L 20.3, 10 kohm, corner
 far below the band} 1255 -15 0 0 0.2 0.2 {}
 T {W 4, 50 uA
 reference diode} 560 380 0 0 0.2 0.2 {}
-T {W 204, 51 times the diode,
+T {W 204 in 12 fingers as
+drawn, 51 times the diode,
 2.3 mA at 0.26 V} 920 380 0 0 0.2 0.2 {}
 N 0 -240 200 -240 {lab=vdd}
 N 200 -240 780 -240 {lab=vdd}
@@ -123,7 +125,7 @@ spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 880 330 0 0 {name=Mtail
 L=0.5
 W=204
-nf=51
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -136,7 +138,7 @@ spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 100 0 0 {name=Mp
 L=0.15
 W=70
-nf=14
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -149,7 +151,7 @@ spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 100 0 1 {name=Mn
 L=0.15
 W=70
-nf=14
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
