@@ -19,12 +19,12 @@ set nor_up       {pfet_01v8        {w 4 l 0.15 nf 1 guard 0}}
 set logic_down   {nfet_01v8        {w 1 l 0.15 nf 1 guard 0}}
 set coupling_cap {cap_mim_m3_1     {w 11 l 11}}
 set bias_cap     {cap_mim_m3_1     {w 10 l 10}}
-set centre_cap   {cap_mim_m3_1     {w 20 l 20}}
+set centre_cap   {cap_mim_m3_1     {w 30 l 30}}
 set tune_cap     {cap_mim_m3_1     {w 13.8 l 13.8}}
 set gate_res     {res_high_po_0p69 {l 40 guard 0}}
 set top_res      {res_high_po_0p69 {l 31.05 guard 0}}
 set bottom_res   {res_high_po_0p69 {l 36.975 guard 0}}
-set centre_res   {res_high_po_5p73 {l 4.98 guard 0}}
+set centre_res   {res_high_po_5p73 {l 5.8 guard 0}}
 
 # finger pitch of the kit's transistor cells, by length and finger count,
 # and the drawn widths of the input cell and the pull-up cell
@@ -491,10 +491,24 @@ foreach net {out_p out_n} plates [list [list $tune_a $tune_b] [list $tune_b $tun
 }
 
 # ------------------------------------------------------------------------------
-# Centre tap: Rcentre from the well tap, Ccentre to vss
+# Centre tap: Rcentre from the well tap, Ccentre_a and Ccentre_b to vss
 # ------------------------------------------------------------------------------
 
-set centre_cap_cell [place Ccentre {*}$centre_cap [expr {[value $tune_b x2] + 2.0}] $passive_y {left bottom}]
+set centre_cap_cell [place Ccentre_a {*}$centre_cap [expr {[value $tune_b x2] + 2.0}] $passive_y {left bottom}]
+
+# Ccentre_b sits over the tuning pair, mirrored so that its bottom plate
+# strip faces away from Ccentre_a and the top plate bridge can cross
+set twin_y [expr {max([value $tune_a y2], [value $tune_b y2]) + 2.0}]
+set centre_twin [place Ccentre_b {*}$centre_cap $decoder_middle $twin_y {middle bottom}]
+select cell Ccentre_b
+sideways
+select clear
+
+# plates joined across the gap: bottom on metal3, top on metal4
+set bridge_y [expr {([value $centre_twin y1] + [value $centre_cap_cell y2]) / 2.0}]
+hwire metal3 [expr {$bridge_y - 2.0}] [expr {[value $centre_twin x2] - 1.0}] [expr {[value $centre_cap_cell x1] + 1.0}] 1.0
+hwire metal4 [expr {$bridge_y + 2.0}] [expr {[value $centre_twin x2] - 2.5}] [expr {[value $centre_cap_cell x1] + 2.5}] 1.0
+
 set centre_res_cell [place Rcentre {*}$centre_res [expr {[value $centre_cap_cell x1] + 4.0}] \
     [expr {$well_tap + 1.0}] {middle top}]
 

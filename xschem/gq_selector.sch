@@ -15,8 +15,12 @@ T {tail mirror} 1300 650 0 0 0.4 0.4 {}
 T {code decoder} 100 820 0 0 0.4 0.4 {}
 T {Both pairs stay biased in every code. The code steers each drain
 current straight, crossed or to vdd through one of its three cascodes.} 440 0 0 0 0.2 0.2 {}
-T {W 5.73, L 4.98: 355 ohm, drop above the peak output swing} -640 150 0 0 0.2 0.2 {}
-T {20 x 20: 0.8 pF centre tap decoupling} -200 410 0 0 0.2 0.2 {}
+T {W 5.73, L 5.8: 401 ohm, outputs under 1.90 V at ff, 1.98 V,
+cascodes still saturated in the ss, 1.62 V trough} -640 140 0 0 0.2 0.2 {}
+T {30 x 30, both: 3.6 pF, holds ct_sel through a code step} -160 410 0 0 0.2 0.2 {}
+T {At a code step the leaving pair's output cascode turns off before the
+entering pair's dump cascode does, so for about 0.3 ns the coil draws
+less current and ct_sel rises. The outputs peak then, not in steady state.} -640 750 0 0 0.2 0.2 {}
 T {W 10, all twelve: 0.5 mA, holds the pair drain near 0.8 V} 560 395 0 0 0.2 0.2 {}
 T {W 20: 0.5 mA per side, switched hard by the filter} 520 495 0 0 0.2 0.2 {}
 T {W 20: 0.5 mA per side, switched hard by the filter} 2280 495 0 0 0.2 0.2 {}
@@ -160,7 +164,8 @@ N 2680 620 2680 650 {lab=vss}
 N 2680 650 2680 720 {lab=vss}
 N -660 720 -340 720 {lab=vss}
 N -340 720 -300 720 {lab=vss}
-N -300 720 920 720 {lab=vss}
+N -300 720 -200 720 {lab=vss}
+N -200 720 920 720 {lab=vss}
 N 920 720 1820 720 {lab=vss}
 N 1820 720 2680 720 {lab=vss}
 N 2680 720 3900 720 {lab=vss}
@@ -172,6 +177,8 @@ N -300 230 -300 260 {lab=ct_sel}
 N -300 260 -200 260 {lab=ct_sel}
 N -300 260 -300 370 {lab=ct_sel}
 N -300 430 -300 720 {lab=vss}
+N -200 260 -200 370 {lab=ct_sel}
+N -200 430 -200 720 {lab=vss}
 N -320 200 -340 200 {lab=vss}
 N -340 200 -340 720 {lab=vss}
 N -700 900 220 900 {lab=vdd}
@@ -915,11 +922,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_5p73.sym} -300 200 0 0 {name=Rcentre
-L=4.98
+L=5.8
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 400 0 0 {name=Ccentre model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 400 0 0 {name=Ccentre_a model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 400 0 0 {name=Ccentre_b model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3520 170 0 0 {name=Ctune_a model=cap_mim_m3_1 W=13.8 L=13.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3720 170 2 0 {name=Ctune_b model=cap_mim_m3_1 W=13.8 L=13.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 160 300 0 0 {name=l1 sig_type=std_logic lab=i_straight}
