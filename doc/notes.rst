@@ -344,3 +344,71 @@ it. Decks of several runs get the sequencer's normal-mode path, in which the
 code follows quad, as a controlled source in stand.inc, and the readback bench
 drives the analog core's code and det_en directly with 25 ns dwells, shorter
 than the sequencer's 80 ns.
+
+29. Fine range read short of the lock edge
+------------------------------------------
+
+Bench finerange stepped vctrl up to 85 MHz each side of the centre, by the
+centre's slope, and printed the phase of the last locked step. On the side
+below the centre the lock often held past that step, so the figure was the
+phase at 85 MHz and not at the lock edge, and nothing said so. A single
+longer staircase cost a dwell for every step past the edge of the side that
+unlocks first, and with larger first steps (25 and 45 MHz) the settling of a
+step left more than the lock test's 2 degrees between its two windows, so a
+locked step read as a slip (23.6 degrees printed at tt and 2.48 GHz in a
+trial run). Each side now walks out from the centre in its own run, in steps
+of 20 MHz shrinking to 5 MHz up to 140 MHz, and stops one step after the
+lock is lost, and post.tcl prints plainly when a side is still locked at its
+last step.
+
+30. Drawn oscillator too slow to simulate, and its band moved
+-------------------------------------------------------------
+
+Magic extracts one device per finger, and the oscillator has 280 varactor
+fingers a side and a 90-finger PMOS source. With the 560 varactors as
+separate instances the quadrant bench ran more than six times slower at tt.
+scripts/extract_merged.tcl has Magic flatten and extract the drawn cell and
+merges identical parallel devices, so each varactor array is one instance
+with m = 280; the configurations simulate that netlist through their
+extracted key, and the quadrant bench then took 5 % more CPU time than with
+the schematic. The drawn tank wiring adds about 0.28 pF a side (75 fF to vss
+and 196 fF to vctrl), which moved the band at tt to 2.065 to 2.459 GHz, so
+the fixed MIM went from 17.5 um to 13 um a side (0.62 to 0.35 pF). Magic
+gives the varactor wells only a fixed 0.24 pF a side to vss, so the kit's
+n-well junction stays in gq_analog, now with the drawn well area.
+
+31. Planted oscillator fault no longer reached the simulated circuit
+--------------------------------------------------------------------
+
+The fault weak_pair drew the cross-coupled pair at W 3 in the schematic. With
+the oscillator drawn, every bench simulates its extracted layout, so the
+slip no longer reached the simulated circuit. The same slip in the layout
+script breaks its wiring (the pair's contacts and strips are placed for
+fingers of 5 um), so the oscillator fault now sits in a block still simulated
+from its schematic: weak_vco_bias enters the oscillator's bias mirror MVCO in
+gq_bias at W 0.6 in place of W 6, and the tank does not start at any corner
+(220 ns printed, the run length). tank_cap now draws the fixed capacitors at
+twice their area in both the schematic and the layout script.
+
+32. Output amplifier fingers
+----------------------------
+
+The output amplifier is drawn with fewer, wider fingers than its schematic
+had (pair in 8 fingers of 8.75 um, tail in 12 of 17 um), to keep the
+extracted netlist short. The kit's models do not treat one W 204 nf 51
+device like 51 fingers of 4 um: the wide fingers give 4.5 % more tail current
+at tt and 8.6 % more at ss_cold. The schematic now has the drawn finger
+counts, so that both views carry the same current.
+
+33. Magic's tap rule on the kit varactor
+----------------------------------------
+
+Magic's full sky130 rules report licon.16 (all taps must be contacted) once
+on the gate of every cap_var_lvt finger, 560 in the oscillator. The kit's own
+cap_var_lvt cell, generated alone by magic::gencell with its default
+parameters, gives the same error, while the kit's KLayout deck passes the
+drawn oscillator. The item stands in signoff/pending as a tool row, so
+signoff/gq_vco.toml ends SIGNOFF OPEN on it alone. A second Magic rule,
+varac.5, failed on the kit cell too (its well ended 0.015 um past the gate
+pads), and was cleared by joining each column of 14 finger wells into one
+n-well strip.
