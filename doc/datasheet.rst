@@ -22,10 +22,11 @@ pair's current through cascodes (straight, crossed or dumped to VDD). Every
 polyphase output therefore sees the same load in every code, and the
 quadrature error does not depend on the code.
 
-The polyphase filter and the selector are drawn, and every transistor figure
-below comes from simulations in which those two blocks are their extracted
-layouts (capacitance only) and every other block its schematic, with
-estimated loads for the undrawn wires. A real-number SystemVerilog model of
+The polyphase filter, the selector, the oscillator and the output amplifier
+are drawn, and every transistor figure below comes from simulations in which
+those four blocks are their extracted layouts (capacitance only) and every
+other block (bias, injection pair, detector) its schematic, with estimated
+loads for the wires between blocks. A real-number SystemVerilog model of
 the whole part takes its parameters from block simulations at each corner and
 is held to the transistors within 3 degrees of fine phase. The run that made
 each figure is named beside it.
@@ -71,6 +72,21 @@ strobe         output     high in the clock in which the tester reads pd
 
 The quadrant code quad1 quad0 = 00, 01, 10, 11 steps the LO by +90 degrees a
 code.
+
+ref_in is terminated by three 150 ohm res_high_po legs, and the detector's
+lower pair and the injection pair's gate also hang on it. Its reflection over
+2.40 to 2.48 GHz, from an AC run of the whole circuit at its operating point
+(bench return_loss, signoff sim at commit 74f6ccc, schematic of the
+termination, injection pair and detector), is given at its worst point in the
+table below.
+
+=======  ====================  ==================
+Corner   Normal mode (dB)      Test mode (dB)
+=======  ====================  ==================
+tt       -28.0                 -27.4
+ss_cold  -23.2                 -22.8
+ff_hot   -22.1                 -22.0
+=======  ====================  ==================
 
 4. Operating conditions
 -----------------------
@@ -387,6 +403,32 @@ reference drawn dashed.
 
 .. image:: plots/lo_codes.png
 
+The selector's off cascodes see the selector's output between gate and drain,
+and their rating is 1.98 V. The output peaks about 0.3 ns after a code step,
+when the load coil briefly draws half its current, so the centre tap is fed
+through 401 ohm and held by 3.6 pF. The row selector_stress (at most 1.90 V)
+runs the quadrant bench at -40 and 85 C at every corner. The highest output
+at the eight ends of process, supply and temperature, from bench quadrant at
+commit e4d36a7 (signoff sim at 2.40 and 2.48 GHz, schematic with the
+extracted filter and selector; R and C follow the process), is given in the
+table below.
+
+=======  ========  ==========  =====================  =====================
+Process  VDD (V)   Temp (C)    Peak at 2.40 GHz (V)   Peak at 2.48 GHz (V)
+=======  ========  ==========  =====================  =====================
+ss       1.62      -40         1.277                  1.260
+ss       1.62      85          1.224                  1.207
+ss       1.98      -40         1.629                  1.609
+ss       1.98      85          1.571                  1.561
+ff       1.62      -40         1.457                  1.481
+ff       1.62      85          1.377                  1.397
+ff       1.98      -40         1.826                  1.836
+ff       1.98      85          1.753                  1.771
+=======  ========  ==========  =====================  =====================
+
+An off dump cascode has the supply on its drain, so it sees up to 1.98 V, as
+every gate of the decoder does.
+
 8. Test mode and readback
 -------------------------
 
@@ -546,17 +588,40 @@ and tb/gq_sequencer_tb.sv is a bench that drives it.
 12. Layout
 ----------
 
-The polyphase filter and the selector are drawn in Magic by layout/gq_ppf.tcl
-and layout/gq_selector.tcl, which place the kit's devices through its device
-generators. The filter's legs are placed with four-fold rotational symmetry
-and dummies at the ends, and the selector's input pairs are common-centroid
-with dummies, with routes of equal length from the filter's outputs. Both pass
-DRC (the kit's KLayout deck and Magic's full rules) and LVS against their
-schematics in CI.
+Four blocks are drawn in Magic, each by one script under layout/ that places
+the kit's devices through its device generators and draws the wires between
+them with the primitives of layout/draw.tcl. The filter's legs are placed
+with four-fold rotational symmetry and dummies at the ends, and the
+selector's input pairs are common-centroid with dummies, with routes of equal
+length from the filter's outputs. In the oscillator the cross-coupled pair is
+common-centroid between dummies, and the varactor arrays (14 rows of 20
+fingers a side) and fixed capacitors are mirrored about the tank's axis, on
+4 um metal4 trunks, so that tank_p and tank_n each see 75 fF to vss and 196
+fF to vctrl of wiring. The output amplifier's pair is common-centroid and
+mirrored with its loads, and lo_p and lo_n each carry 19 fF of wiring. Every
+drawn block passes LVS and the kit's KLayout DRC deck in CI. Magic's full
+rules pass on the filter, selector and amplifier; on the oscillator they
+report licon.16 on every varactor gate, as on the kit's own cap_var_lvt cell
+drawn alone, and that item stands open as a tool item.
+
+The block areas are given in the table below.
+
+===========  ==============  =================================================
+Block        Area (um2)      Configuration and row
+===========  ==============  =================================================
+gq_ppf       5257            gq_ppf.toml, ppf_quadrature
+gq_selector  14016           gq_selector.toml, selector_step
+gq_vco       11450           gq_vco.toml, vco_range
+gq_outamp    3377            gq_outamp.toml, outamp_swing
+===========  ==============  =================================================
 
 .. image:: plots/gq_ppf_layout.png
 
 .. image:: plots/gq_selector_layout.png
+
+.. image:: plots/gq_vco_layout.png
+
+.. image:: plots/gq_outamp_layout.png
 
 13. Known limits of this release
 --------------------------------
@@ -564,9 +629,17 @@ schematics in CI.
 The items below are known limits of this release. None of them misses a
 row.
 
-- Only the polyphase filter and the selector are drawn. The bias, VCO,
-  injection, output amplifier and detector are simulated from their
-  schematics, with estimated loads for their wires.
+- The injected current follows the reference level: with the reference 3
+  dB under -10 dBm the locked fine range falls to about 40 degrees at 2.48
+  GHz. A limiting reference amplifier is the fix, and its trials are in
+  doc/notes.rst, note 34; the rows hold at -10 dBm.
+- The injection pair, the bias and the detector are simulated from their
+  schematics, with estimated loads for the wires between blocks.
+- The free-running drift at a fixed vctrl over temperature and supply is
+  not recorded yet (about -0.12 MHz/C and -16 MHz/V at tt and 0.61 V, from
+  the review of the finished design).
+- The test-mode dummy draws 1.1 mA in normal mode to keep the LO ports'
+  gate load equal in both modes.
 - The sequencer acts during the run in bench function only, co-simulated by
   Icarus. Icarus serves one transient run in an ngspice process, so the
   benches of several runs take the sequencer's normal-mode path (the code

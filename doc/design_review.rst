@@ -17,6 +17,8 @@ first whole circuit, and T1 to T6 from the review of the plan as changed by
 D3 and D7 (varactor wells on vctrl, filter at a quarter of its impedance,
 selector gates AC-coupled), which one reader made from the specification and
 the changed plan alone, with hand calculations and small decks of its own.
+E1 to E6 come from the review of the finished design, which met the
+specification; where one is still open its row says so.
 Where a cover is a signoff row it is run in CI at the corners tt, ss_cold and
 ff_hot unless the row says otherwise, with the drawn filter and selector
 extracted.
@@ -313,4 +315,62 @@ The findings are listed in the table below.
      - The junction is simulated in gq_analog (note 17); the settling row
        sees the vctrl time constant.
      - settling_control row.
-
+   * - E1
+     - The lock follows the reference level. With the reference 3 dB under
+       -10 dBm the locked fine range fell to about 40 degrees (39.4 at tt
+       and 41.0 at ff_hot, 2.48 GHz, below the reference), because the
+       injection pair works as a linear transconductor on ref_in.
+     - serious
+     - Open. A limiting reference amplifier (gq_refamp) before the injection
+       pair is the fix. Two trial designs held the injected current within
+       0.7 dB from -13 to -7 dBm, but each missed a row of the whole circuit
+       at ff_hot (note 34), so neither is in the design yet.
+     - To come: the fine_range_level row (-13 dBm, 2.48 GHz, every corner)
+       with the amplifier; signoff/pending lists it.
+   * - E2
+     - At ff, 1.98 V and -40 C the selector's off cascode sees 1.971 V
+       between gate and drain against its 1.98 V rating, a combination
+       that neither the CI corners nor the crossings reached.
+     - serious
+     - The peak comes 0.3 ns after a code step, when the load coil briefly
+       draws half its current and the centre tap rises. The centre tap is
+       now fed through 401 ohm and held by 3.6 pF (two 30 um MIMs), which
+       cuts that rise from 0.205 to 0.075 V: the worst output over the eight
+       process, supply and temperature ends is 1.836 V. An off dump cascode
+       still sees the whole supply, 1.98 V at its top, as every decoder gate
+       does.
+     - selector_stress row, now at most 1.90 V, at -40 and 85 C at every
+       corner; the eight ends in the datasheet (section 8).
+   * - E3
+     - The fine-range staircase stopped at 85 MHz of detuning and printed
+       the phase there as the range when the lock edge lay further out (51
+       degrees at ff_hot, 2.48 GHz, -7 dBm).
+     - minor
+     - Each side walks out in its own run until one step past its lock
+       edge, up to 140 MHz, and a side still locked at its last step is
+       printed as such (note 29).
+     - fine_range and fine_range_stretch rows; tests
+       post_finerange_uneven_stairs, post_finerange_edge_not_reached and
+       post_finerange_stair_line.
+   * - E4
+     - The datasheet gives no drift at a fixed vctrl (about -0.12 MHz/C and
+       -16 MHz/V at tt, 0.08 deg/C and 11 deg/V of fine phase at the
+       centre).
+     - minor
+     - Open: f0 and the fine phase against temperature and supply are not
+       recorded yet.
+     - To come: a records section (make records).
+   * - E5
+     - The test-mode dummy draws 1.1 mA in normal mode to keep the LO
+       ports' gate load equal in both modes.
+     - minor
+     - Open. A dummy of MOS capacitors switched by their channel's bias
+       would hold the load with no current; not yet tried.
+     - To come: mode_change row with the change.
+   * - E6
+     - The match of ref_in is not given.
+     - minor
+     - Bench return_loss (an AC run of the whole circuit) reads the
+       reflection of ref_in over 2.40 to 2.48 GHz: at worst -22.0 dB
+       (ff_hot, test mode), against the aim of -10 dB.
+     - Bench return_loss, outside CI (datasheet section 9).

@@ -412,3 +412,36 @@ signoff/gq_vco.toml ends SIGNOFF OPEN on it alone. A second Magic rule,
 varac.5, failed on the kit cell too (its well ended 0.015 um past the gate
 pads), and was cleared by joining each column of 14 finger wells into one
 n-well strip.
+
+34. Reference amplifier trials
+------------------------------
+
+A limiting reference amplifier was tried for finding E1: the 50 ohm
+termination, an AC-coupled input and three resistively loaded NMOS stages
+(W 8 lvt pairs at 0.4, 0.4 and 0.6 mA). Its first cut had two stages with
+1.41 um loads of L 20 (4.5 kohm, not the 1.5 kohm meant), which starved the
+second stage at ss_cold, and with shorter loads two stages still did not
+limit at ff_hot, so it has three. Driving a fully switched injection pair (W
+20 on 0.8 mA, the PMOS source cut to 3.7 mA to keep the pair's current), the
+fundamental of the injected current stayed within 0.5 dB from -13 to -7
+dBm at every corner in a block stand. In the whole circuit the lock went
+asymmetric: bench model read 59 and 72 MHz each side at tt and 66 and 86 MHz
+at ff_hot, against 83 and 81 MHz before, and model_agreement read 2.4
+degrees at tt and 3.4 at ff_hot, over its limit of 3; the linearity rose
+from 0.65 to 2.3 degrees at tt. With the drawn oscillator the fine range
+at ff_hot and 2.48 GHz read 32 degrees, because the steps above the centre
+settled too slowly for the lock test, and bench function did not centre at
+ss_cold (no convergence in its first pass). The likely cause is that the
+switched pair's conducting device sits in triode at the tank's trough and
+joins the tank to the tail node; this was not proven. A second trial drove
+the former W 80 pair on 1.5 mA linearly, from a 140 ohm output stage at a
+limited 0.11 V peak. The lock at ff_hot was then nearly symmetric (63 and 68
+MHz) and the model agreed within 1.2 degrees, but the fine range at ff_hot
+and 2.48 GHz read 36 degrees, its side below the centre ended by a step
+that drifted 3.6 degrees between its two windows. A drawing of the first
+trial also showed that a replica filter on the amplifier's outputs (for the
+tracking mode) pulls the output stage out of limiting at ff_hot (2.1 dB of
+injection change from -13 to -7 dBm, extracted), so the replica will need
+its own output stage. Neither trial is in the design; the runs were made
+with signoff sim at one corner at a time on trial commits that did not
+land.

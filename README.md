@@ -30,9 +30,12 @@ are switched hard at every corner. Their gates are AC-coupled and biased at
 0.70 VDD, where the tank's common-mode second harmonic no longer turns into
 an I and Q phase error.
 
-The polyphase filter and the selector, where quadrature is won or lost, are
-drawn in Magic by layout/gq_ppf.tcl and layout/gq_selector.tcl, and every
-bench simulates their extracted netlists.
+The polyphase filter and the selector, where quadrature is won or lost, the
+oscillator and the output amplifier are drawn in Magic, each by one script
+under layout/ that places the kit's device cells and draws the wires between
+them with the primitives of layout/draw.tcl. Every bench simulates their
+extracted netlists. The injection pair, the detector and the bias are still
+simulated from their schematics.
 
 The blocks are listed in the table below. Each leaf is an xschem schematic;
 the levels above are hand-written SPICE.
@@ -40,11 +43,11 @@ the levels above are hand-written SPICE.
 | Block | File | Content |
 |---|---|---|
 | gq_bias | xschem/gq_bias.sch | mirrors from the 50 uA iref, en and det_en switches |
-| gq_vco | xschem/gq_vco.sch | cross-coupled nfet_01v8 pair, 4.4 mA PMOS source into the coil centre tap, cap_var_lvt varactors with their gates on the tank and n-wells on vctrl |
+| gq_vco | xschem/gq_vco.sch, layout/gq_vco.tcl | cross-coupled nfet_01v8 pair, 4.4 mA PMOS source into the coil centre tap, cap_var_lvt varactors with their gates on the tank and n-wells on vctrl, 0.35 pF fixed MIM a side |
 | gq_inject | xschem/gq_inject.sch | 50 ohm termination (three 150 ohm legs), MIM coupling, NMOS pair onto the tank at 1.5 mA |
 | gq_ppf | xschem/gq_ppf.sch, layout/gq_ppf.tcl | two-stage RC-CR filter in res_high_po_2p85 and cap_mim_m3_1, 884 ohm and 88 fF, then 713 ohm and 76 fF |
-| gq_selector | xschem/gq_selector.sch, layout/gq_selector.tcl | two always-biased input pairs with AC-coupled gates, twelve steering cascodes, decoder of the code |
-| gq_outamp | xschem/gq_outamp.sch | AC-coupled limiting NMOS pair, resistive loads |
+| gq_selector | xschem/gq_selector.sch, layout/gq_selector.tcl | two always-biased input pairs with AC-coupled gates, twelve steering cascodes, decoder of the code, load coil's centre tap fed through 401 ohm and held by 3.6 pF |
+| gq_outamp | xschem/gq_outamp.sch, layout/gq_outamp.tcl | AC-coupled limiting NMOS pair, resistive loads |
 | gq_detector | xschem/gq_detector.sch | Gilbert cell on a 0.8 mA tail, 5 ns output filter, a switched dummy of the same gate load on lo_p and lo_n |
 | gq_analog | netlist/gq_analog.spice | every leaf, the two lumped coils, the estimated loads of the undrawn wires and the varactor wells' junction |
 | gq_sequencer | rtl/gq_sequencer.sv | test sequencer in SystemVerilog, synthesised in sky130_fd_sc_hd by flow/ |
@@ -158,8 +161,8 @@ Other targets are listed below.
 | Target | What it does |
 |---|---|
 | make netlists | leaf netlists from the schematics into build/xschem, and the co-simulated sequencer into build/cosim |
-| make layout | the drawn filter and selector from their Magic scripts into build/layout |
-| make layout_plots | the layout views doc/plots/gq_ppf_layout.png and gq_selector_layout.png; needs KLayout's Python module |
+| make layout | the drawn filter, selector, oscillator and output amplifier from their Magic scripts into build/layout, and the oscillator's extracted netlist with its parallel devices merged (scripts/extract_merged.tcl) |
+| make layout_plots | the layout views doc/plots/CELL_layout.png of the drawn cells; needs KLayout's Python module |
 | make sim BENCH=quadrant CORNER=ss_cold | one bench at one corner; an unknown name is refused |
 | make signoff | `signoff run signoff/geoquad.toml`, every row at every corner |
 | make logic | the sequencer's self-checking bench around the model and its reset test, in Icarus |
@@ -168,8 +171,9 @@ Other targets are listed below.
 
 CI (.ci/run) builds the netlists and the layouts, runs `make test`, and runs
 `signoff run` on every configuration in signoff/: geoquad.toml (kind models,
-every row of the specification and the project's own rows), gq_ppf.toml and
-gq_selector.toml (kind analog, the drawn blocks).
+every row of the specification and the project's own rows), and gq_ppf.toml,
+gq_selector.toml, gq_vco.toml and gq_outamp.toml (kind analog, the drawn
+blocks).
 
 ## 5. Verification
 
@@ -178,9 +182,12 @@ under benches/ that instantiates `geoquad` (or the analog core gq_analog for
 readback and the model, and for quadmc the filter, selector and output
 amplifier alone), feeds the supply as {vdd} and the reference as {fref} at
 -10 dBm from 50 ohm, and loads lo_p and lo_n with 100 fF each. The drawn
-filter and selector enter every bench as the netlists that signoff extracts
-from their layouts (capacitance only), and the estimated loads of their nets
-have left gq_analog. The benches
+filter, selector and output amplifier enter every bench as the netlists that
+signoff extracts from their layouts (capacitance only), and the oscillator
+as the same extraction with its parallel devices merged, since one instance
+per finger (560 varactors) made the benches several times slower (note 30).
+The estimated loads of the nets drawn inside a block have left gq_analog;
+those of the wires between blocks stay. The benches
 share their control-section code in benches/lib:
 
 | File | What it does |
@@ -205,6 +212,13 @@ lock prints nan, which fails its row. The measurement code has its own tests
 (`make test`), with known-answer signals, both orders wherever a worst is
 picked, and missing or garbled input.
 
+Bench finerange walks each side out from the centre in its own run, in
+detuning steps by the centre's slope that shrink from 20 to 5 MHz, up to 140
+MHz, and stops one step after the lock is lost (more than 2 degrees between
+the last two windows of 8 periods, or an LO under 0.1 V peak). The fine range
+is the phase of the last locked step; a side still locked at its last step
+is printed as such, and its phase is then only a lower bound.
+
 Each drawn block has a configuration of kind analog, which requires zero DRC
 errors (the kit's KLayout deck and Magic's full rules), an LVS match with
 Netgen and one row on the block alone, simulated extracted:
@@ -213,9 +227,17 @@ Netgen and one row on the block alone, simulated extracted:
 |---|---|---|---|
 | signoff/gq_ppf.toml | ppf_quadrature: Q against I off 90 degrees, driven at the tank's level, loaded by the selector | ppf_quadrature | at most 2.0 deg |
 | signoff/gq_selector.toml | selector_step: worst code step off 90 degrees, exact quadrature drive with the tank's common-mode second harmonic | selector_step | at most 1.0 deg |
+| signoff/gq_vco.toml | vco_range: the smaller margin, in MHz, by which the free-running frequency at vctrl 0.1 V and VDD - 0.1 V passes 2.32 and 2.56 GHz, with the lumped coil, the filter and selector and the injection pair as loads | vco_range | at least 0 MHz |
+| signoff/gq_outamp.toml | outamp_swing: swing into 100 fF a side, driven at the selector's weakest output (0.389 Vppd, ss_cold, 2.48 GHz) through a stand-in of the selector's output impedance | outamp_swing | at least 0.5 Vppd |
 
-The project's own rows in signoff/geoquad.toml are mode_change, selector_stress
-and detector_offset (the sigma over 30 mismatch samples at tt of the
+Magic's full rules report licon.16 on the gate of every cap_var_lvt finger
+of the oscillator, as they do on the kit's own varactor cell drawn alone, so
+that item stands in signoff/pending as a tool row and gq_vco.toml ends
+SIGNOFF OPEN on it alone (note 33).
+
+The project's own rows in signoff/geoquad.toml are mode_change,
+selector_stress (at most 1.90 V, at -40 and 85 C at every corner) and
+detector_offset (the sigma over 30 mismatch samples at tt of the
 detector's offset, the mean of its four quadrant readings, over its peak, at
 most 1 %, from bench detector_offset).
 
@@ -252,13 +274,14 @@ database.
 Start-up is timed from en rising to 0.6 Vppd on the tank with injection off.
 Since transient devices are silent, the tank gets a seeded noise current whose
 density is taken from a .noise analysis of the biased circuit. The fault
-weak_pair (tests/faults/weak_pair.patch) draws the cross-coupled pair at W 3
-in place of W 30, and must fail the startup row. The layout fault
+weak_vco_bias (tests/faults/weak_vco_bias.patch) enters the oscillator's bias
+mirror in gq_bias at W 0.6 in place of W 6, and must fail the startup row. The layout fault
 ppf_long_route (tests/faults/ppf_long_route.patch) drops the parentheses of
 the formula that pads one filter output's route, so i_p runs 135 um in place
 of 59 um; it passes DRC and LVS and must fail the ppf_quadrature row. The fault
 tank_cap (tests/faults/tank_cap.patch) draws the tank's fixed capacitors at
-twice their area, which moves the model's tuning curve below the band, and
+twice their area in the schematic and the layout script, which moves the
+model's tuning curve below the band, and
 must fail the model_agreement row. The logic fault late_strobe
 (tests/faults/late_strobe.patch) raises strobe a clock late, so that it falls
 on the edge where the code steps, and must fail the sequencer_bench row.
@@ -297,12 +320,12 @@ line to its log's last write, printed by `tclsh scripts/cputime.tcl`).
 |---|---|
 | xschem/ | leaf schematics and symbols, xschemrc |
 | netlist/ | hand-written levels above the leaves, lumped coils, the scale factors of the kit's n-well junction model |
-| layout/ | Magic scripts of the drawn filter and selector |
+| layout/ | draw.tcl, the drawing primitives, and the Magic scripts of the drawn filter, selector, oscillator and output amplifier |
 | benches/ | ngspice decks; benches/lib holds the stands and the control-section code they share; benches/model.tcl and benches/model hold the model's command bench and its decks; crossings.toml adds the corner crossings of the records |
 | rtl/, tb/ | the sequencer's RTL, its self-checking bench and its reset test |
 | model/ | the real-number model, and fine_bench.sv, the model's own stand for the model bench |
 | flow/ | OpenROAD-flow-scripts configuration and constraints of the sequencer |
-| scripts/ | Tcl for the make targets and the bench figures (measure.tcl, post.tcl, logic.tcl, flow.tcl), compare.tcl for Netgen comparisons of schematics, layout_plot.py for the layout views (KLayout) |
+| scripts/ | Tcl for the make targets and the bench figures (measure.tcl, post.tcl, logic.tcl, flow.tcl), compare.tcl for Netgen comparisons of schematics, extract_merged.tcl for the oscillator's merged extraction, layout_plot.py for the layout views (KLayout) |
 | signoff/ | geoquad.toml, gq_ppf.toml, gq_selector.toml, the copy of the locked limits, pending |
 | tests/ | run.tcl and its tests; cases/ holds the known-answer decks, faults/ the planted faults |
 | doc/ | datasheet.rst, design_review.rst, notes.rst, records.rst (written by make records), plots |
