@@ -110,13 +110,13 @@ Sequencer clock clk          at most 100 MHz
 
 The characteristics below are the rows of the specification, the project's
 own rows (mode_change, detector_offset, selector_stress) and the rows of the
-drawn blocks (ppf_quadrature, selector_step), each with its worst figure at
-each corner, from `signoff run` in CI on a clean clone of commit 6991b5b,
-which ended SIGNOFF PASS on all three configurations. In the transistor
-benches the polyphase filter and the selector are simulated from their
+drawn blocks (ppf_quadrature, selector_step, vco_range, outamp_swing), each
+with its worst figure at each corner, from `signoff run` in CI on a clean
+clone of commit faf7876. In the transistor benches the polyphase filter, the
+selector, the oscillator and the output amplifier are simulated from their
 extracted layouts (capacitance only) and every other block from its
-schematic; ppf_quadrature and selector_step come from the extracted block
-alone (signoff/gq_ppf.toml, signoff/gq_selector.toml). model_agreement
+schematic; the rows of the drawn blocks come from the extracted block alone
+(signoff/gq_ppf.toml, gq_selector.toml, gq_vco.toml and gq_outamp.toml). model_agreement
 compares the real-number model with those transistor runs. The sequencer's
 rows come from Icarus and from the stock OpenROAD flow, whose figures are
 those of its own slow and fast corners, printed in the tt column. A dash is a
@@ -149,56 +149,56 @@ corner at which the row is not run. Units are those of the limit.
    * - startup
      - 2.44 GHz reference at zero, en rising
      - at most 200 ns
-     - 11.1
-     - 10.5
-     - 12.3
+     - 11.3
+     - 10.8
+     - 12.2
      - startup
    * - fine_range
      - 2.40 and 2.48 GHz, each side of centre
      - at least 50 deg
-     - 65.2
-     - 57.8
-     - 62
+     - 75.1
+     - 75.4
+     - 64.9
      - finerange
    * - linearity
      - 2.44 GHz, seven settings over +-40 deg
      - at most 5 deg
-     - 0.646
-     - 0.744
-     - 0.621
+     - 0.733
+     - 0.589
+     - 0.614
      - linearity
    * - quadrant_step
      - 2.40 and 2.48 GHz, centre
      - at most 4 deg
-     - 1.11
-     - 1.45
-     - 0.498
+     - 1.13
+     - 1.46
+     - 0.365
      - quadrant
    * - quadrant_sigma_01
      - 30 mismatch samples, tt
      - at most 1.5 deg
-     - 0.194
+     - 0.199
      - -
      - -
      - quadmc
    * - quadrant_sigma_12
      - 30 mismatch samples, tt
      - at most 1.5 deg
-     - 0.194
+     - 0.199
      - -
      - -
      - quadmc
    * - quadrant_sigma_23
      - 30 mismatch samples, tt
      - at most 1.5 deg
-     - 0.194
+     - 0.198
      - -
      - -
      - quadmc
    * - quadrant_sigma_30
      - 30 mismatch samples, tt
      - at most 1.5 deg
-     - 0.195
+     - 0.199
      - -
      - -
      - quadmc
@@ -206,64 +206,64 @@ corner at which the row is not run. Units are those of the limit.
      - 100 fF per side, four codes
      - at least 0.5 Vppd
      - 1.01
-     - 0.807
-     - 0.855
+     - 0.823
+     - 0.875
      - quadrant
    * - swing_flatness
      - four codes
      - at most 1 dB
-     - 0.0544
-     - 0.132
-     - 0.0493
+     - 0.0147
+     - 0.0687
+     - 0.0605
      - quadrant
    * - settling_code
      - 50 ns after a code step
      - at most 2 deg
-     - 0.0107
-     - 0.00713
-     - 0.0225
+     - 0.0123
+     - 0.00718
+     - 0.019
      - settling
    * - settling_control
      - 50 ns after vctrl from -40 to +40 deg
      - at most 2 deg
      - 0.0261
-     - 0.00828
-     - 0.00936
+     - 0.007
+     - 0.0139
      - settling
    * - readback
      - centre and fine phases of +-45 deg
      - at most 6 deg
-     - 2.94
-     - 3.2
-     - 2.83
+     - 3.11
+     - 2.91
+     - 2.33
      - readback
    * - supply_current
      - tt, locked, test mode off
      - at most 15 mA
-     - 10.8
+     - 11
      - -
      - -
      - quadrant
    * - fine_range_stretch
      - as fine_range (stretch)
      - at least 55 deg
-     - 65.2
-     - 57.8
-     - 62
+     - 75.1
+     - 75.4
+     - 64.9
      - finerange
    * - linearity_stretch
      - +-55 deg (stretch)
      - at most 7 deg
-     - 1.76
-     - 2.18
-     - 1.96
+     - 1.7
+     - 1.74
+     - 2.03
      - linearity
    * - model_agreement
      - 2.44 GHz, seven settings over +-40 deg, model against transistors
      - at most 3 deg
-     - 0.684
-     - 0.457
-     - 0.806
+     - 0.896
+     - 0.281
+     - 1.09
      - model
    * - sequencer_bench
      - Icarus, sequencer driving the model in test mode
@@ -303,38 +303,52 @@ corner at which the row is not run. Units are those of the limit.
    * - mode_change
      - same code and vctrl, both modes
      - at most 1 deg
-     - 0.179
-     - 0.212
-     - 0.251
+     - 0.202
+     - 0.248
+     - 0.378
      - readback
    * - selector_stress
-     - highest out_p, out_n
-     - at most 1.98 V
-     - 1.7
-     - 1.49
-     - 1.9
+     - highest out_p, out_n, at -40 and 85 C
+     - at most 1.90 V
+     - 1.56
+     - 1.26
+     - 1.83
      - quadrant
    * - detector_offset
      - sigma of 30 mismatch samples, tt, 2.44 GHz, over the peak
      - at most 1 %
-     - 0.678
+     - 0.908
      - -
      - -
      - detector_offset
    * - ppf_quadrature
      - drawn filter alone, extracted, 2.40 and 2.48 GHz
      - at most 2.0 deg
-     - 1.29
-     - 1.26
-     - 0.251
+     - 1.3
+     - 1.25
+     - 0.265
      - ppf_quadrature (gq_ppf.toml)
    * - selector_step
      - drawn selector alone, extracted, 2.40 and 2.48 GHz
      - at most 1.0 deg
-     - 0.496
-     - 0.419
-     - 0.528
+     - 0.446
+     - 0.447
+     - 0.514
      - selector_step (gq_selector.toml)
+   * - vco_range
+     - drawn oscillator alone, extracted, with its coil and loads
+     - at least 0 MHz
+     - 106
+     - 41
+     - 155
+     - vco_range (gq_vco.toml)
+   * - outamp_swing
+     - drawn amplifier alone, extracted, from the selector's weakest drive
+     - at least 0.5 Vppd
+     - 0.777
+     - 0.861
+     - 0.656
+     - outamp_swing (gq_outamp.toml)
 
 6. Fine phase and calibration
 -----------------------------
@@ -513,7 +527,7 @@ rst_n rises                                  counting from the
 
 The sequencer synthesises to 25 cells, 8 of them flip-flops, and is placed
 and routed by the stock flow in a 60 by 60 um die. In the CI run of commit
-6991b5b (bench flow, scripts/flow.tcl) the worst setup slack at 100 MHz with a
+faf7876 (bench flow, scripts/flow.tcl) the worst setup slack at 100 MHz with a
 5 % derate was 3.90 ns, at the slow corner (ss, 1.60 V, 100 C), on the path
 from tmode through the code's multiplexer to the code output, and the worst
 hold slack 0.157 ns, at the fast corner (ff, 1.95 V, -40 C), between the two
@@ -526,8 +540,8 @@ check, since it is released through its own two flip-flops.
 -------------------------------
 
 The oscillator starts with injection off. From en rising, the loaded tank
-reaches 0.6 Vppd in 11.1 ns at tt, 10.5 ns at ss_cold and 12.3 ns at ff_hot
-(row startup, CI run of commit 6991b5b), with a seeded noise current sized
+reaches 0.6 Vppd in 11.3 ns at tt, 10.8 ns at ss_cold and 12.2 ns at ff_hot
+(row startup, CI run of commit faf7876), with a seeded noise current sized
 from .noise standing in for the devices' noise, which a transient omits.
 
 The supply current with the part locked at the centre of 2.44 GHz is given
@@ -538,9 +552,9 @@ of 0.8 mA is on and its dummy's tail of 1.1 mA off, so the part draws about
 =======  ==================  ================
 Corner   Normal mode (mA)    Test mode (mA)
 =======  ==================  ================
-tt       10.84               10.70
-ss_cold  10.07               9.93
-ff_hot   11.39               11.23
+tt       11.05               10.91
+ss_cold  10.23               10.10
+ff_hot   11.59               11.43
 =======  ==================  ================
 
 With en low every tail is off and the outputs rest at their DC levels.
@@ -576,10 +590,11 @@ are run at seven settings between them, and model.agree_deg is the largest
 difference between the two fine phases. A parameter file written by the bench
 is read with +model=FILE; without it the model takes its tt defaults.
 
-In the CI run of commit 6991b5b the model agreed with the transistors within
-0.684 degree at tt, 0.457 at ss_cold and 0.806 at ff_hot, at 2.44 GHz; the
-records give at most 1.08 degrees over every corner at 2.40, 2.44 and 2.48
-GHz (section 6). The model is compiled with the sequencer's RTL, for example
+In the CI run of commit faf7876 the model agreed with the transistors within
+0.896 degree at tt, 0.281 at ss_cold and 1.09 at ff_hot, at 2.44 GHz. The
+records, made at commit 408f6eb with the oscillator and amplifier still
+simulated from their schematics, gave at most 1.08 degrees over every corner
+at 2.40, 2.44 and 2.48 GHz (section 6). The model is compiled with the sequencer's RTL, for example
 
     iverilog -g2012 rtl/gq_sequencer.sv model/gq_analog.sv model/geoquad.sv bench.sv
 
@@ -631,8 +646,8 @@ row.
 
 - The injected current follows the reference level: with the reference 3
   dB under -10 dBm the locked fine range falls to about 40 degrees at 2.48
-  GHz. A limiting reference amplifier is the fix, and its trials are in
-  doc/notes.rst, note 34; the rows hold at -10 dBm.
+  GHz. A limiting reference amplifier is the fix; its trials are in
+  doc/notes.rst, note 34. The rows hold at -10 dBm.
 - The injection pair, the bias and the detector are simulated from their
   schematics, with estimated loads for the wires between blocks.
 - The free-running drift at a fixed vctrl over temperature and supply is
@@ -640,6 +655,11 @@ row.
   the review of the finished design).
 - The test-mode dummy draws 1.1 mA in normal mode to keep the LO ports'
   gate load equal in both modes.
+- The recorded runs (doc/records.rst, make records) were made at commit
+  408f6eb and before, with the oscillator and the output amplifier still
+  simulated from their schematics and the selector's former centre tap, and
+  have not been rerun for this design. The figures above that cite them are
+  from those runs.
 - The sequencer acts during the run in bench function only, co-simulated by
   Icarus. Icarus serves one transient run in an ngspice process, so the
   benches of several runs take the sequencer's normal-mode path (the code

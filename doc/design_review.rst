@@ -321,10 +321,11 @@ The findings are listed in the table below.
        and 41.0 at ff_hot, 2.48 GHz, below the reference), because the
        injection pair works as a linear transconductor on ref_in.
      - serious
-     - Open. A limiting reference amplifier (gq_refamp) before the injection
-       pair is the fix. Two trial designs held the injected current within
-       0.7 dB from -13 to -7 dBm, but each missed a row of the whole circuit
-       at ff_hot (note 34), so neither is in the design yet.
+     - Open. A limiting reference amplifier (gq_refamp) that drives the
+       linear injection pair at a fixed 0.14 V met every row with the
+       reference at -13 dBm in a trial, but doubled the simulation time of
+       CI, past its bound on 2 cores (note 34), so it is not in the design
+       yet.
      - To come: the fine_range_level row (-13 dBm, 2.48 GHz, every corner)
        with the amplifier; signoff/pending lists it.
    * - E2

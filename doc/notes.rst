@@ -417,31 +417,46 @@ n-well strip.
 ------------------------------
 
 A limiting reference amplifier was tried for finding E1: the 50 ohm
-termination, an AC-coupled input and three resistively loaded NMOS stages
-(W 8 lvt pairs at 0.4, 0.4 and 0.6 mA). Its first cut had two stages with
-1.41 um loads of L 20 (4.5 kohm, not the 1.5 kohm meant), which starved the
-second stage at ss_cold, and with shorter loads two stages still did not
-limit at ff_hot, so it has three. Driving a fully switched injection pair (W
-20 on 0.8 mA, the PMOS source cut to 3.7 mA to keep the pair's current), the
-fundamental of the injected current stayed within 0.5 dB from -13 to -7
-dBm at every corner in a block stand. In the whole circuit the lock went
-asymmetric: bench model read 59 and 72 MHz each side at tt and 66 and 86 MHz
-at ff_hot, against 83 and 81 MHz before, and model_agreement read 2.4
-degrees at tt and 3.4 at ff_hot, over its limit of 3; the linearity rose
-from 0.65 to 2.3 degrees at tt. With the drawn oscillator the fine range
-at ff_hot and 2.48 GHz read 32 degrees, because the steps above the centre
-settled too slowly for the lock test, and bench function did not centre at
-ss_cold (no convergence in its first pass). The likely cause is that the
-switched pair's conducting device sits in triode at the tank's trough and
-joins the tank to the tail node; this was not proven. A second trial drove
-the former W 80 pair on 1.5 mA linearly, from a 140 ohm output stage at a
-limited 0.11 V peak. The lock at ff_hot was then nearly symmetric (63 and 68
-MHz) and the model agreed within 1.2 degrees, but the fine range at ff_hot
-and 2.48 GHz read 36 degrees, its side below the centre ended by a step
-that drifted 3.6 degrees between its two windows. A drawing of the first
-trial also showed that a replica filter on the amplifier's outputs (for the
-tracking mode) pulls the output stage out of limiting at ff_hot (2.1 dB of
-injection change from -13 to -7 dBm, extracted), so the replica will need
-its own output stage. Neither trial is in the design; the runs were made
-with signoff sim at one corner at a time on trial commits that did not
-land.
+termination, an AC-coupled input (8 um MIM, 10 kohm bias) and three
+resistively loaded NMOS stages (W 8 lvt pairs at 0.4, 0.4 and 0.6 mA from a
+50 uA mirror). Its first cut had two stages with 1.41 um loads of L 20 (4.5
+kohm, not the 1.5 kohm meant), which starved the second stage at ss_cold, and
+with shorter loads two stages still did not limit at ff_hot, so it has three.
+
+It first drove a fully switched injection pair (W 20 on 0.8 mA, the PMOS
+source cut to 3.7 mA to keep the pair's current), whose injected fundamental
+stayed within 0.5 dB from -13 to -7 dBm at every corner in a block stand. In
+the whole circuit the lock went asymmetric: bench model read 59 and 72 MHz
+each side at tt and 66 and 86 MHz at ff_hot, against 83 and 81 MHz before,
+model_agreement read 2.4 degrees at tt and 3.4 at ff_hot, over its limit of
+3, and the linearity rose from 0.65 to 2.3 degrees at tt. With the drawn
+oscillator the fine range at ff_hot and 2.48 GHz read 32 degrees, because the
+steps above the centre settled too slowly for the lock test, and bench
+function did not centre at ss_cold (no convergence in its first pass). The
+likely cause is that the switched pair's conducting device sits in triode at
+the tank's trough and joins the tank to the tail node; this was not proven.
+A smaller drive (0.2 V peak a side) or a lower gate bias did not restore the
+symmetry (67 and 94, 57 and 81 MHz at ff_hot). A drawing of this version
+also showed that a replica filter on the amplifier's outputs (for the
+tracking mode) pulls its last stage out of limiting at ff_hot, so a replica
+will need its own output stage.
+
+The second version keeps the former injection pair (W 80 on 1.5 mA, 4.4 mA
+source) working linearly, driven through 12 um MIMs from both amplifier
+outputs, and gives the amplifier's middle stages 2.8 kohm loads (1.41 um, L
+11) and its last stage 200 ohm loads (5.73 um, L 1.8), a limited 0.14 V
+peak differential from a low impedance. In a block stand the injected
+fundamental is 1.05, 1.33 and 0.77 mA at tt, ss_cold and ff_hot, within 0.7
+dB from -13 to -7 dBm; with 140 ohm loads the fine range at ff_hot and 2.48
+GHz read only 36 degrees. With 200 ohm, and the model bench's tuning curve
+taken at three points each side (the lock range at ss_cold passes 110 MHz),
+a clean-clone run of .ci/run met all 26 rows of signoff/geoquad.toml,
+fine_range_level among them: fine range 74 to 107 degrees, the model within
+0.97 to 1.35 degrees, the lock 76 and 83 MHz at ff_hot. But the rows alone
+took 39 minutes on 8 cores (the run was stopped in its faults), and their
+benches 291 minutes of run time against about 150 before: the amplifier's fast edges slow every transient (the
+detector_offset bench, which has no lock, took 17.4 minutes against 7.7) and
+the larger lock ranges lengthen the fine-range walks (96 minutes). On 2 cores
+that passes the bound of CI, so the amplifier is not in the design until its
+simulation cost is brought down. These runs were made on commits that did
+not land.

@@ -76,70 +76,75 @@ The ports of `geoquad` are listed below. Logic levels are 0 and VDD.
 ## 3. Results
 
 The table below gives each row's worst figure at each corner, from `signoff
-run` in CI (.ci/run on a clean clone of commit 6991b5b with an empty HOME, on
+run` in CI (.ci/run on a clean clone of commit faf7876 with an empty HOME, on
 this 8-core machine): the rows of signoff/geoquad.toml, and the rows of the
-drawn blocks from signoff/gq_ppf.toml and signoff/gq_selector.toml. In the
-transistor benches of geoquad.toml the polyphase filter and the selector are
-simulated from the netlists that signoff extracts from their layouts
-(capacitance only), and the bias, VCO, injection, output amplifier and
-detector from their schematics; signoff calls these figures 'on the
-schematic', since not every block is drawn. ppf_quadrature and selector_step
-are simulated on the extracted block alone. model_agreement compares the
+drawn blocks from gq_ppf.toml, gq_selector.toml, gq_vco.toml and
+gq_outamp.toml. In the transistor benches of geoquad.toml the polyphase
+filter, the selector, the oscillator and the output amplifier are simulated
+from their extracted layouts (capacitance only), and the bias, injection
+pair and detector from their schematics; signoff calls these figures 'on the
+schematic', since not every block is drawn. The rows of the drawn blocks are
+simulated on the extracted block alone. model_agreement compares the
 real-number model with transistor runs of the same kind, and the sequencer's
 rows come from Icarus and from the stock OpenROAD flow on its own slow and
 fast corners (printed in the tt column). The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R
 and C low). Rows with a band-edge condition ran at 2.40 and 2.48 GHz,
-linearity and the model at 2.44 GHz, and the quadrant sigma rows and
-detector_offset from 30 mismatch samples at tt. The table was printed by
-`tclsh scripts/table.tcl` from each run's folder.
+selector_stress also at -40 and 85 C at each corner, linearity and the model
+at 2.44 GHz, and the quadrant sigma rows and detector_offset from 30 mismatch
+samples at tt. The table was printed by `tclsh scripts/table.tcl` from each
+run's folder.
 
-The run ended SIGNOFF PASS on all three configurations: every row is met at
-every corner, both stretch rows included, the three planted faults of
-geoquad.toml and the layout fault of gq_ppf.toml were caught, and
-signoff/pending holds no row. The rows nearest their limits are
-fine_range_stretch (57.8 degrees at ss_cold and 2.40 GHz against 55),
-selector_stress (1.90 V at ff_hot against 1.98), readback (3.2 degrees at
-ss_cold against 6) and the sequencer's hold slack (0.157 ns at the fast
-corner). Outside CI, at the corner crossings that the specification's ranges
-allow, the quadrant step reads at most 2.23 degrees (ss with R and C low) and
-the swing at least 0.560 Vppd (ss, 1.62 V, 85 C, 2.48 GHz), both met
-(doc/records.rst, section 7, schematic with the extracted filter and
-selector), and the model agrees with the transistors within 1.08 degrees at
-every corner and channel (doc/records.rst, section 9, make records at commit
-408f6eb).
+The run ended SIGNOFF PASS on geoquad.toml, gq_ppf.toml, gq_selector.toml
+and gq_outamp.toml, and SIGNOFF OPEN on gq_vco.toml, whose one open item is
+Magic's tap rule on the kit's varactor cell (a tool row in signoff/pending,
+note 33). Every row is met at every corner, both stretch rows included, and
+the three planted faults of geoquad.toml and the layout fault of gq_ppf.toml
+were caught. signoff/pending also lists the limiting reference amplifier of
+finding E1, whose row fine_range_level is not in the configuration yet
+(note 34), and the drawing of the injection pair. The rows nearest their
+limits are detector_offset (0.908 % against 1 %), readback (3.11 degrees at
+tt against 6), selector_stress (1.83 V at ff_hot and -40 C against 1.90) and
+the sequencer's hold slack (0.157 ns at the fast corner). The fine range now
+reads the phase at the lock edge of each side (note 29), 64.9 degrees at
+worst. The recorded runs of doc/records.rst (crossings, extreme-corner
+mismatch, model at every channel) were made at commit 408f6eb and before, on
+the design before the oscillator and amplifier were drawn, and have not been
+rerun.
 
 | Row | Bench | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | function_typical | function_tt | at least 12 | states | 12 | - | - | met on the schematic |
 | function_corners | function | at least 4 | codes | 4 | 4 | 4 | met on the schematic |
-| startup | startup | at most 200 | ns | 11.1 | 10.5 | 12.3 | met on the schematic |
-| fine_range | finerange | at least 50 | deg | 65.2 | 57.8 | 62 | met on the schematic |
-| linearity | linearity | at most 5 | deg | 0.646 | 0.744 | 0.621 | met on the schematic |
-| quadrant_step | quadrant | at most 4 | deg | 1.11 | 1.45 | 0.498 | met on the schematic |
-| quadrant_sigma_01 | quadmc | at most 1.5 | deg | 0.194 | - | - | met on the schematic |
-| quadrant_sigma_12 | quadmc | at most 1.5 | deg | 0.194 | - | - | met on the schematic |
-| quadrant_sigma_23 | quadmc | at most 1.5 | deg | 0.194 | - | - | met on the schematic |
-| quadrant_sigma_30 | quadmc | at most 1.5 | deg | 0.195 | - | - | met on the schematic |
-| swing | quadrant | at least 0.5 | Vppd | 1.01 | 0.807 | 0.855 | met on the schematic |
-| swing_flatness | quadrant | at most 1 | dB | 0.0544 | 0.132 | 0.0493 | met on the schematic |
-| settling_code | settling | at most 2 | deg | 0.0107 | 0.00713 | 0.0225 | met on the schematic |
-| settling_control | settling | at most 2 | deg | 0.0261 | 0.00828 | 0.00936 | met on the schematic |
-| readback | readback | at most 6 | deg | 2.94 | 3.2 | 2.83 | met on the schematic |
-| supply_current | quadrant | at most 15 | mA | 10.8 | - | - | met on the schematic |
-| fine_range_stretch | finerange | at least 55 | deg | 65.2 | 57.8 | 62 | met on the schematic (stretch) |
-| linearity_stretch | linearity | at most 7 | deg | 1.76 | 2.18 | 1.96 | met on the schematic (stretch) |
-| model_agreement | model | at most 3 | deg | 0.684 | 0.457 | 0.806 | met on the schematic |
+| startup | startup | at most 200 | ns | 11.3 | 10.8 | 12.2 | met on the schematic |
+| fine_range | finerange | at least 50 | deg | 75.1 | 75.4 | 64.9 | met on the schematic |
+| linearity | linearity | at most 5 | deg | 0.733 | 0.589 | 0.614 | met on the schematic |
+| quadrant_step | quadrant | at most 4 | deg | 1.13 | 1.46 | 0.365 | met on the schematic |
+| quadrant_sigma_01 | quadmc | at most 1.5 | deg | 0.199 | - | - | met |
+| quadrant_sigma_12 | quadmc | at most 1.5 | deg | 0.199 | - | - | met |
+| quadrant_sigma_23 | quadmc | at most 1.5 | deg | 0.198 | - | - | met |
+| quadrant_sigma_30 | quadmc | at most 1.5 | deg | 0.199 | - | - | met |
+| swing | quadrant | at least 0.5 | Vppd | 1.01 | 0.823 | 0.875 | met on the schematic |
+| swing_flatness | quadrant | at most 1 | dB | 0.0147 | 0.0687 | 0.0605 | met on the schematic |
+| settling_code | settling | at most 2 | deg | 0.0123 | 0.00718 | 0.019 | met on the schematic |
+| settling_control | settling | at most 2 | deg | 0.0261 | 0.007 | 0.0139 | met on the schematic |
+| readback | readback | at most 6 | deg | 3.11 | 2.91 | 2.33 | met on the schematic |
+| supply_current | quadrant | at most 15 | mA | 11 | - | - | met on the schematic |
+| fine_range_stretch | finerange | at least 55 | deg | 75.1 | 75.4 | 64.9 | met on the schematic (stretch) |
+| linearity_stretch | linearity | at most 7 | deg | 1.7 | 1.74 | 2.03 | met on the schematic (stretch) |
+| model_agreement | model | at most 3 | deg | 0.896 | 0.281 | 1.09 | met on the schematic |
 | sequencer_bench | sequencer | at most 0 | failures | 0 | - | - | met |
 | sequencer_reset | sequencer | at most 0 | outputs | 0 | - | - | met |
 | sequencer_setup_slack | flow | at least 0 | ns | 3.9 | - | - | met |
 | sequencer_hold_slack | flow | at least 0 | ns | 0.157 | - | - | met |
 | sequencer_violations | flow | at most 0 | violations | 0 | - | - | met |
-| mode_change | readback | at most 1 | deg | 0.179 | 0.212 | 0.251 | met on the schematic |
-| detector_offset | detector_offset | at most 1 | % | 0.678 | - | - | met on the schematic |
-| selector_stress | quadrant | at most 1.98 | V | 1.7 | 1.49 | 1.9 | met on the schematic |
-| ppf_quadrature | ppf_quadrature | at most 2.0 | deg | 1.29 | 1.26 | 0.251 | met on the extracted layout |
-| selector_step | selector_step | at most 1.0 | deg | 0.496 | 0.419 | 0.528 | met on the extracted layout |
+| mode_change | readback | at most 1 | deg | 0.202 | 0.248 | 0.378 | met on the schematic |
+| detector_offset | detector_offset | at most 1 | % | 0.908 | - | - | met on the schematic |
+| selector_stress | quadrant | at most 1.90 | V | 1.56 | 1.26 | 1.83 | met on the schematic |
+| ppf_quadrature | ppf_quadrature | at most 2.0 | deg | 1.3 | 1.25 | 0.265 | met on the extracted layout |
+| selector_step | selector_step | at most 1.0 | deg | 0.446 | 0.447 | 0.514 | met on the extracted layout |
+| vco_range | vco_range | at least 0 | MHz | 106 | 41 | 155 | met on the extracted layout |
+| outamp_swing | outamp_swing | at least 0.5 | Vppd | 0.777 | 0.861 | 0.656 | met on the extracted layout |
 
 ## 4. Use
 
@@ -287,32 +292,34 @@ must fail the model_agreement row. The logic fault late_strobe
 on the edge where the code steps, and must fail the sequencer_bench row.
 
 The CI time was measured on this machine with .ci/run on a clean clone of
-commit 6991b5b with an empty HOME: 23 minutes on 8 cores (1433 seconds from
-start to end, 150 CPU-minutes of user time in all). Its benches took 153
-CPU-minutes in signoff/geoquad.toml by the wall time of each run, which
-counts a queued run's wait too, and the three fault entries reran their rows
-in another 187 seconds. Every ngspice run takes one thread and the flow two,
-so on 2 cores the same run would need about 80 minutes by this CPU time,
-inside the 100 allowed; it was not timed on 2 cores. The time of each bench
-of geoquad.toml in that run is listed below (from each run's deck or command
-line to its log's last write, printed by `tclsh scripts/cputime.tcl`).
+commit faf7876 with an empty HOME: 30 minutes on 8 cores (29 minutes 43
+seconds from start to end, 193 CPU-minutes of user time in all). Its benches
+took 179 CPU-minutes in signoff/geoquad.toml by the wall time of each run,
+which counts a queued run's wait too, and the three fault entries reran their
+rows in another 265 seconds. Every ngspice run takes one thread and the flow
+two, so on 2 cores the same run would need about 97 minutes by this CPU time,
+just inside the 100 allowed; it was not timed on 2 cores. The selector's
+stress row at both temperature ends adds 12 quadrant runs, and the fine range
+walks to the lock edge. The time of each bench of geoquad.toml in that run is
+listed below (from each run's deck or command line to its log's last write,
+printed by `tclsh scripts/cputime.tcl`).
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| detector_offset | 30 | 7.7 |
-| finerange | 6 | 36.5 |
-| flow | 1 | 2.3 |
-| function | 3 | 10.3 |
-| function_tt | 1 | 6.0 |
-| linearity | 3 | 16.3 |
-| model | 3 | 9.8 |
-| quadmc | 60 | 7.7 |
-| quadrant | 6 | 10.3 |
-| readback | 6 | 30.8 |
-| sequencer | 1 | 0.2 |
-| settling | 6 | 15.0 |
-| startup | 3 | 0.7 |
-| all | | 153.4 |
+| detector_offset | 30 | 10.1 |
+| finerange | 6 | 38.9 |
+| flow | 1 | 2.0 |
+| function | 3 | 9.7 |
+| function_tt | 1 | 4.7 |
+| linearity | 3 | 13.1 |
+| model | 3 | 10.2 |
+| quadmc | 60 | 7.3 |
+| quadrant | 18 | 30.5 |
+| readback | 6 | 34.1 |
+| sequencer | 1 | 0.1 |
+| settling | 6 | 17.9 |
+| startup | 3 | 0.6 |
+| all | | 179.3 |
 
 ## 6. Files
 
