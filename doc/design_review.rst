@@ -341,7 +341,7 @@ The findings are listed in the table below.
        still sees the whole supply, 1.98 V at its top, as every decoder gate
        does.
      - selector_stress row, now at most 1.90 V, at -40 and 85 C at every
-       corner; the eight ends in the datasheet (section 8).
+       corner; the eight ends in the datasheet (section 7).
    * - E3
      - The fine-range staircase stopped at 85 MHz of detuning and printed
        the phase there as the range when the lock edge lay further out (51
@@ -374,4 +374,4 @@ The findings are listed in the table below.
      - Bench return_loss (an AC run of the whole circuit) reads the
        reflection of ref_in over 2.40 to 2.48 GHz: at worst -22.0 dB
        (ff_hot, test mode), against the aim of -10 dB.
-     - Bench return_loss, outside CI (datasheet section 9).
+     - Bench return_loss, outside CI (datasheet section 3).
