@@ -149,6 +149,20 @@ proc place {name kind parameters x y {anchor {left bottom}}} {
     return $cell
 }
 
+proc value {cell key} {
+    return [dict get $cell $key]
+}
+
+# x of source or drain finger i, and of gate j, of a placed transistor with
+# its finger pitch, 0 at the left
+proc finger_x {cell i pitch} {
+    return [expr {[value $cell cx] + ($i - [value $cell nf] / 2.0) * $pitch}]
+}
+
+proc gate_x {cell j pitch} {
+    return [expr {[value $cell cx] + ($j - ([value $cell nf] - 1) / 2.0) * $pitch}]
+}
+
 # width and height of a kit device, from a probe drawn and deleted
 proc size_of {kind parameters} {
     set probe [place draw_probe $kind $parameters 0 0]

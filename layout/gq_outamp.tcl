@@ -52,19 +52,6 @@ set load_x       9.4
 # Device helpers
 # ------------------------------------------------------------------------------
 
-proc value {cell key} {
-    return [dict get $cell $key]
-}
-
-# x of source or drain strip i of a transistor, 0 at the left
-proc strip {cell i pitch} {
-    return [expr {[value $cell cx] + ($i - [value $cell nf] / 2.0) * $pitch}]
-}
-
-proc gate_x {cell j pitch} {
-    return [expr {[value $cell cx] + ($j - ([value $cell nf] - 1) / 2.0) * $pitch}]
-}
-
 # Gates joined along the top by a metal1 bar reaching out to reach_x; returns
 # the bar's height. At l 0.15 the kit's cell contacts the fingers at the top
 # and bottom in turn, so a poly bar joins them at the top, and the bottom
@@ -94,15 +81,15 @@ proc strip_bars {cell pitch} {
     set source_y [expr {[value $cell cy] - [value $cell w] / 2.0 + 0.3}]
     set drain_y  [expr {[value $cell cy] + [value $cell w] / 2.0 - 0.3}]
     for {set i 0} {$i <= $nf} {incr i} {
-        vias 1 2 [strip $cell $i $pitch] [expr {$i % 2 ? $drain_y : $source_y}]
+        vias 1 2 [finger_x $cell $i $pitch] [expr {$i % 2 ? $drain_y : $source_y}]
     }
     set last_source [expr {$nf % 2 ? $nf - 1 : $nf}]
     set last_drain  [expr {$nf % 2 ? $nf : $nf - 1}]
     if {$last_source > 0} {
-        wire metal2 0.32 [strip $cell 0 $pitch] $source_y [strip $cell $last_source $pitch] $source_y
+        wire metal2 0.32 [finger_x $cell 0 $pitch] $source_y [finger_x $cell $last_source $pitch] $source_y
     }
     if {$last_drain > 1} {
-        wire metal2 0.32 [strip $cell 1 $pitch] $drain_y [strip $cell $last_drain $pitch] $drain_y
+        wire metal2 0.32 [finger_x $cell 1 $pitch] $drain_y [finger_x $cell $last_drain $pitch] $drain_y
     }
     return [list $source_y $drain_y]
 }
@@ -150,22 +137,22 @@ set tail_track   [expr {$ib_bar + 0.8}]
 foreach cell [list $tail_a $diode_cell $tail_b] {
     lassign [strip_bars $cell $tail_pitch] source_y drain_y
     for {set i 0} {$i <= [value $cell nf]} {incr i 2} {
-        set x [strip $cell $i $tail_pitch]
+        set x [finger_x $cell $i $tail_pitch]
         wire metal2 $stub_width $x $bottom_tap $x $source_y
         vias 1 2 $x $bottom_tap
     }
     if {$cell eq $diode_cell} {
-        set diode_x [strip $cell 1 $tail_pitch]
+        set diode_x [finger_x $cell 1 $tail_pitch]
         wire metal2 $stub_width $diode_x $drain_y $diode_x $ib_bar
         vias 1 2 $diode_x $ib_bar
         wire metal2 0.4 $diode_x $ib_bar $diode_x [expr {$ib_bar + 0.45}]
         continue
     }
     for {set i 1} {$i <= [value $cell nf]} {incr i 2} {
-        lappend tail_drains [strip $cell $i $tail_pitch] $drain_y
+        lappend tail_drains [finger_x $cell $i $tail_pitch] $drain_y
     }
-    lappend drain_spans [expr {[strip $cell 1 $tail_pitch] - 0.16}] \
-        [expr {[strip $cell [expr {[value $cell nf] - 1}] $tail_pitch] + 0.16}] $drain_y
+    lappend drain_spans [expr {[finger_x $cell 1 $tail_pitch] - 0.16}] \
+        [expr {[finger_x $cell [expr {[value $cell nf] - 1}] $tail_pitch] + 0.16}] $drain_y
 }
 
 # ------------------------------------------------------------------------------

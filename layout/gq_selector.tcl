@@ -51,23 +51,11 @@ set edge         2.0
 # Device cells
 # ------------------------------------------------------------------------------
 
-proc value {cell key} {
-    return [dict get $cell $key]
-}
 
 # finger pitch of a placed transistor
 proc pitch {cell} {
     global finger_pitch
     return [dict get $finger_pitch "[value $cell l],[expr {min([value $cell nf], 2)}]"]
-}
-
-# Source or drain finger i of a transistor, 0 at the left
-proc finger {cell i} {
-    return [expr {[value $cell cx] + ($i - [value $cell nf] / 2.0) * [pitch $cell]}]
-}
-
-proc gate {cell j} {
-    return [expr {[value $cell cx] + ($j - ([value $cell nf] - 1) / 2.0) * [pitch $cell]}]
 }
 
 # Join every gate finger along the top by poly and metal1; returns the
@@ -76,8 +64,8 @@ proc gate_bar {cell {x_reach {}}} {
     set top [expr {[value $cell cy] + [value $cell w] / 2.0}]
     set half_poly [expr {max([value $cell l] / 2.0, 0.165)}]
     set half_pad [expr {[value $cell l] >= 0.5 ? 0.23 : 0.145}]
-    set left [gate $cell 0]
-    set right [gate $cell [expr {[value $cell nf] - 1}]]
+    set left [gate_x $cell 0 [pitch $cell]]
+    set right [gate_x $cell [expr {[value $cell nf] - 1}] [pitch $cell]]
     rect poly [expr {$left - $half_poly}] [expr {$top + 0.11}] [expr {$right + $half_poly}] [expr {$top + 0.44}]
     if {$x_reach eq ""} {
         set x_reach $right
@@ -99,12 +87,12 @@ proc finger_bars {cell} {
     set source_y [expr {[value $cell cy] - $half + 0.3}]
     set drain_y [expr {[value $cell cy] + $half - 0.3}]
     for {set i 0} {$i <= $nf} {incr i} {
-        vias 1 2 [finger $cell $i] [expr {$i % 2 ? $drain_y : $source_y}]
+        vias 1 2 [finger_x $cell $i [pitch $cell]] [expr {$i % 2 ? $drain_y : $source_y}]
     }
     set last_source [expr {$nf % 2 ? $nf - 1 : $nf}]
     set last_drain [expr {$nf % 2 ? $nf : $nf - 1}]
-    hwire metal2 $source_y [expr {[finger $cell 0] - 0.13}] [expr {[finger $cell $last_source] + 0.13}] 0.32
-    hwire metal2 $drain_y [expr {[finger $cell 1] - 0.13}] [expr {[finger $cell $last_drain] + 0.13}] 0.32
+    hwire metal2 $source_y [expr {[finger_x $cell 0 [pitch $cell]] - 0.13}] [expr {[finger_x $cell $last_source [pitch $cell]] + 0.13}] 0.32
+    hwire metal2 $drain_y [expr {[finger_x $cell 1 [pitch $cell]] - 0.13}] [expr {[finger_x $cell $last_drain [pitch $cell]] + 0.13}] 0.32
     return [list $source_y $drain_y]
 }
 
@@ -226,8 +214,8 @@ set tail_tap [tap p $spine(i) $spine(q) $tail_tap_y $tap_height]
 foreach cell [list $tail_i $diode_cell $tail_q] {
     lassign [finger_bars $cell] source_y drain_y
     for {set i 0} {$i <= [value $cell nf]} {incr i 8} {
-        vwire metal2 [finger $cell $i] $tail_tap $source_y $stub_width
-        vias 1 2 [finger $cell $i] $tail_tap
+        vwire metal2 [finger_x $cell $i [pitch $cell]] $tail_tap $source_y $stub_width
+        vias 1 2 [finger_x $cell $i [pitch $cell]] $tail_tap
     }
     set tail_drain_y($cell) $drain_y
 }
@@ -238,12 +226,12 @@ set channel_one [channel one [expr {[value $tail_i y2] + 0.4}] {{tail_i tail_q} 
 foreach cell [list $tail_i $tail_q] net {tail_i tail_q} {
     set middle [expr {[value $cell nf] / 2}]
     foreach i [list [expr {$middle - 1}] [expr {$middle + 1}]] {
-        drop_to one $net [finger $cell $i] $tail_drain_y($cell)
+        drop_to one $net [finger_x $cell $i [pitch $cell]] $tail_drain_y($cell)
     }
 }
 
 # diode drain onto the gate bar, and up to the ib_sel track
-set diode_x [finger $diode_cell 1]
+set diode_x [finger_x $diode_cell 1 [pitch $diode_cell]]
 drop_to one ib_sel $diode_x $tail_drain_y($diode_cell)
 vias 1 2 $diode_x $ib_bar_y
 reach one ib_sel [expr {$diode_x + 2.0}]
@@ -410,7 +398,7 @@ foreach entry $decoder {
     reach middle $gate_net $x
 
     foreach side {0 1} net $up_nets {
-        set finger_x [finger $up $side]
+        set finger_x [finger_x $up $side [pitch $up]]
         vias 1 2 $finger_x [value $up cy]
         if {$net eq "vdd"} {
             vwire metal2 $finger_x [value $up cy] $well_tap $stub_width
@@ -424,7 +412,7 @@ foreach entry $decoder {
         }
     }
     foreach side {0 1} net $down_nets {
-        set finger_x [finger $down $side]
+        set finger_x [finger_x $down $side [pitch $down]]
         vias 1 2 $finger_x [value $down cy]
         if {$net eq "vss"} {
             vwire metal2 $finger_x [value $down cy] $logic_tap $stub_width
