@@ -141,6 +141,10 @@ proc post::function {records} {
 
 proc post::quadrant {records} {
     set names {step_error_deg swing_min_vppd swing_spread_db idd_ma out_peak_v}
+    set fine [measure::records $records fine_swing]
+    if {[llength $fine]} {
+        lappend names fine_swing_min_vppd fine_swing_spread_db
+    }
     if {![centred $records $names]} {
         return
     }
@@ -173,6 +177,61 @@ proc post::quadrant {records} {
     figure swing_spread_db [measure::spread_db $swings]
     figure idd_ma [expr {-1e3 * [lindex [measure::record $records idd] 0]}]
     figure out_peak_v [tcl::mathfunc::max {*}[measure::record $records out_peak]]
+
+    if {[llength $fine]} {
+        fine_swing $table $phases $fine
+    }
+}
+
+# Swing of the four codes at each fine-phase side (0 below the centre in
+# frequency, 1 above), and the fine phase reached against the centre's codes
+proc post::fine_swing {table centre_phases readings} {
+    set swings [dict create]
+    foreach reading $readings {
+        if {[llength $reading] != 3} {
+            error "fine_swing line '$reading' needs SIDE CODE VPPD"
+        }
+        lassign $reading side code swing
+        set side [expr {int($side)}]
+        set code [expr {int($code)}]
+        if {$side ni {0 1} || $code < 0 || $code > 3} {
+            error "fine_swing line '$reading': side 0 or 1 and code 0 to 3 expected"
+        }
+        if {[dict exists $swings $side $code]} {
+            error "fine_swing side $side code $code printed twice"
+        }
+        dict set swings $side $code $swing
+    }
+
+    set unlocked 0
+    set spreads {}
+    foreach side {0 1} {
+        set moved {}
+        for {set code 0} {$code < 4} {incr code} {
+            if {![dict exists $swings $side $code]} {
+                error "no fine_swing line for side $side code $code"
+            }
+            set prefix f${side}k${code}
+            if {![measure::locked $table ${prefix}a ${prefix}b]} {
+                puts "side $side code $code: not locked"
+                incr unlocked
+                continue
+            }
+            lappend moved [measure::wrap [expr {[measure::window_phase $table ${prefix}b] - [lindex $centre_phases $code]}]]
+        }
+        set side_swings [dict values [dict get $swings $side]]
+        lappend spreads [measure::spread_db $side_swings]
+        puts "side $side: fine phase [lmap value $moved {format %.1f $value}] deg,\
+              swing [lmap value $side_swings {format %.3f $value}] Vppd"
+    }
+    if {$unlocked} {
+        figure fine_swing_min_vppd nan
+        figure fine_swing_spread_db nan
+        return
+    }
+    set all [concat {*}[lmap side {0 1} {dict values [dict get $swings $side]}]]
+    figure fine_swing_min_vppd [tcl::mathfunc::min {*}$all]
+    figure fine_swing_spread_db [tcl::mathfunc::max {*}$spreads]
 }
 
 proc post::quadmc {records} {

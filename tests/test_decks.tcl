@@ -175,6 +175,66 @@ test post_quadrant_unlocked_prints_no_phase {
     if {[dict get $figures step_error_deg] ne "nan"} { error "an unlocked code gave a step error" }
 }
 
+# Quadrant lines with the fine-phase readings: side 0 at -50 and side 1 at
+# +50 degrees from the centre's codes, with the swings given for each side
+proc fine_lines {low_swings high_swings {high_drift 0}} {
+    global centred_line
+    set lines [list $centred_line "raw swing 0 1.0" "raw swing 1 1.0" "raw swing 2 1.0" "raw swing 3 1.0" \
+                   "raw idd -8.5e-3" "raw out_peak 1.7 1.75"]
+    set windows {k0a 170 k0b 170 k1a -100 k1b -100 k2a -10 k2b -10 k3a 80 k3b 80}
+    foreach code {0 1 2 3} centre {170 -100 -10 80} low $low_swings high $high_swings {
+        lappend windows f0k${code}a [expr {$centre - 50}] f0k${code}b [expr {$centre - 50}]
+        lappend windows f1k${code}a [expr {$centre + 50}] f1k${code}b [expr {$centre + 50 + $high_drift}]
+        lappend lines "raw fine_swing 0 $code $low" "raw fine_swing 1 $code $high"
+    }
+    lappend lines {*}[raw_windows $windows]
+    return $lines
+}
+
+test post_fine_swing_known {
+    set figures [run_post quadrant [fine_lines {0.8 0.7 0.8 0.8} {0.6 0.6 0.3 0.6}]]
+    near [dict get $figures fine_swing_min_vppd] 0.3 1e-6
+    near [dict get $figures fine_swing_spread_db] 6.0206 1e-3
+    near [dict get $figures swing_min_vppd] 1.0 1e-6
+}
+
+test post_fine_swing_worst_either_side {
+    set figures [run_post quadrant [fine_lines {0.4 0.8 0.8 0.8} {0.6 0.6 0.6 0.6}]]
+    near [dict get $figures fine_swing_min_vppd] 0.4 1e-6
+    near [dict get $figures fine_swing_spread_db] 6.0206 1e-3
+    set figures [run_post quadrant [fine_lines {0.6 0.6 0.6 0.6} {0.8 0.8 0.8 0.4}]]
+    near [dict get $figures fine_swing_min_vppd] 0.4 1e-6
+    near [dict get $figures fine_swing_spread_db] 6.0206 1e-3
+}
+
+test post_fine_swing_unlocked_is_nan {
+    set figures [run_post quadrant [fine_lines {0.8 0.8 0.8 0.8} {0.6 0.6 0.6 0.6} 5]]
+    foreach name {fine_swing_min_vppd fine_swing_spread_db} {
+        if {[dict get $figures $name] ne "nan"} { error "$name printed for an unlocked side" }
+    }
+}
+
+test post_fine_swing_absent_without_lines {
+    set lines [list $centred_line "raw swing 0 1.0" "raw swing 1 1.0" "raw swing 2 1.0" "raw swing 3 1.0" \
+                   "raw idd -8.5e-3" "raw out_peak 1.7 1.75"]
+    lappend lines {*}[raw_windows {k0a 170 k0b 170 k1a -100 k1b -100 k2a -10 k2b -10 k3a 80 k3b 80}]
+    if {[dict exists [run_post quadrant $lines] fine_swing_min_vppd]} {
+        error "a run without fine readings printed their figure"
+    }
+}
+
+test post_fine_swing_bad_input_fails {
+    set lines [fine_lines {0.8 0.8 0.8 0.8} {0.6 0.6 0.6 0.6}]
+    set index [lsearch $lines "raw fine_swing 1 2 *"]
+    fails {run_post quadrant [lreplace $lines $index $index]} "*no fine_swing line for side 1 code 2*"
+    fails {run_post quadrant [linsert $lines 0 "raw fine_swing 0 1 0.8"]} "*side 0 code 1 printed twice*"
+    fails {run_post quadrant [linsert $lines 0 "raw fine_swing 2 1 0.8"]} "*side 0 or 1*"
+    fails {run_post quadrant [lreplace $lines $index $index "raw fine_swing 1 2"]} "*needs SIDE CODE VPPD*"
+    fails {run_post quadrant [lreplace $lines $index $index "raw fine_swing 1 2 0.6x"]} "*garbled*"
+    set window [lsearch $lines "raw phasor f1k3b_lo *"]
+    fails {run_post quadrant [lreplace $lines $window $window]} "*f1k3b_lo*"
+}
+
 test post_not_centred_fails_every_figure {
     set figures [run_post settling [list "raw centre 0.9 0 0 0 0 1"]]
     foreach name {code_error_deg control_error_deg} {
