@@ -12,10 +12,13 @@
 .param tmax=2.5p
 .csparam tstep={tmax}
 
-* Weakest selector output seen: 0.389 Vppd fundamental on out_p - out_n at
-* ss_cold, 2.48 GHz, codes 0 and 2, from a copy of bench quadrant that also
-* printed it (filter and selector extracted, other blocks schematic). Every
-* run is brought to it, whatever the corner.
+* Weakest selector output at the centre of the three corners: 0.389 Vppd
+* fundamental on out_p - out_n at ss_cold, 2.48 GHz, codes 0 and 2, from a
+* copy of bench quadrant that also printed it (filter and selector
+* extracted, other blocks schematic). Every run is brought to it, whatever
+* the corner. At ss, 85 C and +50 deg of fine phase the selector's output is
+* smaller (0.24 V peak to peak, doc/notes.rst, note 35), a case that the
+* fine_swing row of the whole circuit covers.
 .param drive_vppd=0.389
 .csparam target={drive_vppd}
 

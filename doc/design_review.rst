@@ -18,7 +18,8 @@ D3 and D7 (varactor wells on vctrl, filter at a quarter of its impedance,
 selector gates AC-coupled), which one reader made from the specification and
 the changed plan alone, with hand calculations and small decks of its own.
 E1 to E6 come from the review of the finished design, which met the
-specification; where one is still open its row says so.
+specification, and E7 from a later run of the whole circuit at the ends of
+the fine range; where one is still open its row says so.
 Where a cover is a signoff row it is run in CI at the corners tt, ss_cold and
 ff_hot unless the row says otherwise, with the drawn filter and selector
 extracted.
@@ -375,3 +376,10 @@ The findings are listed in the table below.
        reflection of ref_in over 2.40 to 2.48 GHz: at worst -22.0 dB
        (ff_hot, test mode), against the aim of -10 dB.
      - Bench return_loss, outside CI (datasheet section 3).
+   * - E7
+     - At ss, 1.62 V, 85 C and 2.48 GHz the LO falls to 0.480 Vppd at +50
+       degrees of fine phase.
+     - minor
+     - Output amplifier tail 3.45 mA, loads 228 ohm, gate bias 0.65 VDD
+       (note 35).
+     - fine_swing and fine_swing_flatness rows.

@@ -460,3 +460,37 @@ the larger lock ranges lengthen the fine-range walks (96 minutes). On 2 cores
 that passes the bound of CI, so the amplifier is not in the design until its
 simulation cost is brought down. These runs were made on commits that did
 not land.
+
+35. LO swing at the ends of the fine range
+------------------------------------------
+
+The swing rows read the LO at the centre only. With the control moved to the
+fine phases of -50 and +50 degrees (bench quadrant with fine=1, signoff sim at
+commit b67428b), the LO at ss, 1.62 V, 85 C and 2.48 GHz read 0.480 Vppd at
++50.8 degrees and 0.506 at -48.6, against 0.522 at the centre and the
+specification's 0.5. In copies of that run with vctrl held, the tank fell
+from 1.52 to 1.33 Vppd between the centre and +50 degrees, the selector's
+output from 0.266 to 0.242 and the LO from 0.508 to 0.467 Vppd: neither the
+selector nor the output amplifier limits there. The amplifier's gain was only
+1.9, from 2.3 mA into 284 ohm and about 300 fF a side, and its tail sat in
+triode at 0.22 V, since the gate bias of 0.58 VDD left it too little
+headroom at 1.62 V.
+
+The first fix took the tail to W 306 (3.45 mA) and the gate bias to 0.65 VDD
+(Rbias_top L 10.5) with the loads unchanged. The fine-phase swing read 0.590
+Vppd at the same point, but the LO's common mode fell by 0.17 V at ss_cold,
+and the readback row read 7.25 degrees there against 6 (2.91 before), 4.40
+at tt and 2.46 at ff_hot (signoff sim, readback). In copies of the ss_cold
+readback run with the amplifier's schematic at the sizes tried, the error
+followed the common mode: 1.88 degrees with loads of L 2.48 (the former
+drop), 3.33 with L 3.0 and 7.46 with L 3.72. At tt it followed the swing
+instead, 3.13 degrees with the former sizes, 4.08 with L 2.48, 4.52 with
+L 2.75 and 4.84 with L 3.0.
+
+The loads are now L 2.75 (228 ohm), which drops 0.39 V at 1.73 mA a side.
+The swing at ss, 1.62 V and 85 C reads 0.550 Vppd at +50.8 degrees and 2.48
+GHz and 0.628 at 2.40 GHz, and readback 4.01 degrees at tt, 1.56 at ss_cold
+and 2.07 at ff_hot, detector_offset 0.700 % at tt and outamp_swing 0.727 Vppd
+at worst (ff_hot), in signoff sim runs with the drawn amplifier extracted.
+The selector_stress row now shares its runs with the two fine-phase swing
+rows, so it also reads the selector's peak at both fine settings.

@@ -10,17 +10,17 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Kit cell and generator parameters; w is the width of one finger. Magic
 # extracts one device per finger, so the pair (W 70 a side) and the tail
-# (W 204) take fewer and wider fingers than the schematic, to keep the
+# (W 306) take fewer and wider fingers than the schematic, to keep the
 # whole-circuit runs short; netgen merges them again for LVS. The tail's
 # fingers are then wider than the diode's, so its current follows the kit's
-# width dependence as well as the 51:1 ratio.
+# width dependence as well as the 76.5:1 ratio.
 set pair_unit    {nfet_01v8_lvt    {w 8.75 l 0.15 nf 2 guard 0}}
 set pair_dummy   {nfet_01v8_lvt    {w 8.75 l 0.15 nf 1 guard 0}}
-set tail_half    {nfet_01v8        {w 17 l 0.5 nf 6 guard 0}}
+set tail_half    {nfet_01v8        {w 17 l 0.5 nf 9 guard 0}}
 set diode        {nfet_01v8        {w 4 l 0.5 nf 1 guard 0}}
-set load_res     {res_high_po_5p73 {l 3.72 guard 0}}
+set load_res     {res_high_po_5p73 {l 2.75 guard 0}}
 set gate_res     {res_high_po_0p69 {l 20.3 guard 0}}
-set top_res      {res_high_po_0p69 {l 14.2 guard 0}}
+set top_res      {res_high_po_0p69 {l 10.5 guard 0}}
 set bottom_res   {res_high_po_0p69 {l 20.3 guard 0}}
 set coupling_cap {cap_mim_m3_1     {w 16 l 16}}
 set bias_cap     {cap_mim_m3_1     {w 10 l 10}}

@@ -13,20 +13,23 @@ T {switching pair} 820 -20 0 0 0.4 0.4 {}
 T {input coupling} 290 30 0 0 0.4 0.4 {}
 T {input coupling} 1290 40 0 0 0.4 0.4 {}
 T {tail mirror} 660 500 0 0 0.4 0.4 {}
-T {L 14.2, 7.2 kohm} 40 -110 0 0 0.2 0.2 {}
+T {L 10.5, 5.5 kohm} 40 -110 0 0 0.2 0.2 {}
 T {L 20.3, 10 kohm} 40 400 0 0 0.2 0.2 {}
-T {gate bias 1.05 V} 240 -50 0 0 0.2 0.2 {}
+T {gate bias 0.65 VDD, keeps
+the tail out of triode at 1.62 V} 240 -50 0 0 0.2 0.2 {}
 T {10 x 10, 0.2 pF
 bias decoupling} 390 350 0 0 0.2 0.2 {}
-T {L 3.72, 284 ohm,
-1.15 mA drops 0.33 V} 790 -225 0 0 0.2 0.2 {}
-T {L 3.72, 284 ohm,
-1.15 mA drops 0.33 V} 1040 -225 0 0 0.2 0.2 {}
+T {L 2.75, 228 ohm, 1.73 mA
+drops 0.39 V: the detector
+needs the LO's common mode} 790 -225 0 0 0.2 0.2 {}
+T {L 2.75, 228 ohm, 1.73 mA
+drops 0.39 V: the detector
+needs the LO's common mode} 1040 -225 0 0 0.2 0.2 {}
 T {W 70 in 8 fingers,
-switches 2.3 mA
-on 0.3 V peak} 790 140 0 0 0.2 0.2 {}
-T {W 70, switches 2.3 mA
-on 0.3 V peak} 1030 140 0 0 0.2 0.2 {}
+3.45 mA, wider
+loads the selector} 790 140 0 0 0.2 0.2 {}
+T {W 70, 3.45 mA, wider
+loads the selector} 1030 140 0 0 0.2 0.2 {}
 T {16 x 16, 0.52 pF,
 loses 15 % to the gate} 270 150 0 0 0.2 0.2 {}
 T {16 x 16, 0.52 pF,
@@ -37,9 +40,9 @@ T {L 20.3, 10 kohm, corner
 far below the band} 1255 -15 0 0 0.2 0.2 {}
 T {W 4, 50 uA
 reference diode} 560 380 0 0 0.2 0.2 {}
-T {W 204 in 12 fingers as
-drawn, 51 times the diode,
-2.3 mA at 0.26 V} 920 380 0 0 0.2 0.2 {}
+T {W 306 in 18 fingers as drawn,
+76.5 times the diode, 3.45 mA:
+gain where the drive is weakest} 920 380 0 0 0.2 0.2 {}
 N 0 -240 200 -240 {lab=vdd}
 N 200 -240 780 -240 {lab=vdd}
 N 780 -240 1020 -240 {lab=vdd}
@@ -124,8 +127,8 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 880 330 0 0 {name=Mtail
 L=0.5
-W=204
-nf=12
+W=306
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -168,7 +171,7 @@ model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1020 -140 0 1 {name=Rload_p
-L=3.72
+L=2.75
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -179,12 +182,12 @@ model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_5p73.sym} 780 -140 0 0 {name=Rload_n
-L=3.72
+L=2.75
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p69.sym} 200 -140 0 0 {name=Rbias_top
-L=14.2
+L=10.5
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
