@@ -66,7 +66,8 @@ tmode          input      test mode: powers the detector and hands the code to
 clk            input      sequencer clock, at most 100 MHz
 rst_n          input      sequencer reset, asynchronous, low active
 lo_p, lo_n     output     LO to the mixer, 100 fF per side
-pd_p, pd_n     output     detector output, valid in test mode
+pd_p, pd_n     output     detector output, valid in test mode; readback
+                          figures into 0.5 pF per side
 strobe         output     high in the clock in which the tester reads pd
 =============  =========  =====================================================
 
@@ -102,6 +103,7 @@ Reference ref_in             2.40 to 2.48 GHz, -10 dBm           50 ohm source, 
 Control vctrl                0 to vdd                            DAC of at most 1 kohm
 Bias iref                    50 uA into the pin
 LO load                      100 fF per side
+Detector load pd_p, pd_n     0.5 pF per side                     readback figures
 Sequencer clock clk          at most 100 MHz
 ===========================  ==================================  =========
 
@@ -161,7 +163,8 @@ corner at which the row is not run. Units are those of the limit.
      - 64.9
      - finerange
    * - linearity
-     - 2.44 GHz, seven settings over +-40 deg
+     - 2.44 GHz, seven settings between the ends that the 15 MHz staircase
+       finds for -40 and +40 deg
      - at most 5 deg
      - 0.733
      - 0.589
@@ -231,7 +234,8 @@ corner at which the row is not run. Units are those of the limit.
      - 0.0139
      - settling
    * - readback
-     - centre and fine phases of +-45 deg
+     - centre and fine phases of +-45 deg, core driven with 25 ns dwells,
+       pd read 3 to 0.2 ns before each dwell ends, 0.5 pF a side
      - at most 6 deg
      - 3.11
      - 2.91
@@ -252,7 +256,7 @@ corner at which the row is not run. Units are those of the limit.
      - 64.9
      - finerange
    * - linearity_stretch
-     - +-55 deg (stretch)
+     - as linearity, ends found for -55 and +55 deg (stretch)
      - at most 7 deg
      - 1.7
      - 1.74
@@ -440,8 +444,10 @@ ff       1.98      -40         1.826                  1.836
 ff       1.98      85          1.753                  1.771
 =======  ========  ==========  =====================  =====================
 
-An off dump cascode has the supply on its drain, so it sees up to 1.98 V, as
-every gate of the decoder does.
+An off dump cascode has the supply on its drain, so it sees up to 1.98 V. The
+decoder's outputs, the gates of the steering cascodes, overshoot VDD briefly
+at each code step. No bench of the project reads them, and selector_stress
+reads out_p and out_n only.
 
 8. Test mode and readback
 -------------------------
@@ -450,13 +456,16 @@ With tmode high the detector is powered and its dummy is turned off, so the LO
 load, and with it the LO phase, stays the same in both modes (row
 mode_change). The sequencer then steps the four codes with a dwell of 80 ns at
 100 MHz, and the tester reads pd_p - pd_n while strobe is high, once in each
-code, V_0 to V_3. The detector's output filter has a 5 ns time constant, and
-the first strobe comes a whole dwell after tmode rises, by which time the
-detector's bias has settled. The reading of code k is
+code, V_0 to V_3. The detector's output filter has a 5 ns time constant. The
+first clock edge after tmode rises counts as edge 1 of the first dwell, so
+the first strobe rises 5 to 6 clocks after tmode (section 9). The readback
+bench gives the first code a whole 80 ns after the detector is enabled, so
+no run of the project shows the detector settled at the first strobe. The reading of code k is
 
     V_k = A cos(phi_k + theta_det) + offset
 
-where phi_k is the phase of lo_p - lo_n against the reference at code k and
+where phi_k is the phase of lo_p - lo_n at code k against the reference
+source behind its 50 ohm, not against the ref_in pin, and
 theta_det is the detector's own path delay, a design constant:
 
     theta_det = -162 degrees
@@ -470,7 +479,11 @@ degrees is used, the lower k on a tie, and the phase at code k is
 wrapped to (-180, 180]. The nearest-90 rule always gives a pair, where a fixed
 window of 45 to 135 degrees can give none once the detector has an offset.
 Readings taken this way agree with the normal-mode phase within the figure of
-the readback row, at the centre and at fine phases of -45 and +45 degrees.
+the readback row, at the centre and at fine phases of -45 and +45 degrees. The
+readback bench drives the core's code and det_en directly with 25 ns dwells
+(the sequencer's 80 ns dwells serve one transient run only, section 13) and
+reads pd_p - pd_n from 3 to 0.2 ns before each dwell ends, into 0.5 pF a
+side.
 
 The detector's figures at 2.44 GHz, from bench model at each corner (make
 records at commit 408f6eb, schematic with the extracted filter and selector),

@@ -117,8 +117,9 @@ The findings are listed in the table below.
      - A free-running dwell counter can strobe 10 ns after the detector is
        enabled, and the code changed on the edge where strobe fell.
      - minor
-     - Counters clear while tmode is low, first strobe a whole dwell later,
-       strobe in clock 7 of the dwell (S3), rst_n through two flops.
+     - Counters clear while tmode is low, the first dwell starts at the
+       first edge after tmode rises, strobe in clock 7 of the dwell (S3),
+       rst_n through two flops.
      - Row sequencer_bench (tb/gq_sequencer_tb.sv checks code order, strobe
        timing and readback after every edge); fault late_strobe; bench
        function checks the strobe's timing in the whole circuit.
@@ -339,8 +340,9 @@ The findings are listed in the table below.
        now fed through 401 ohm and held by 3.6 pF (two 30 um MIMs), which
        cuts that rise from 0.205 to 0.075 V: the worst output over the eight
        process, supply and temperature ends is 1.836 V. An off dump cascode
-       still sees the whole supply, 1.98 V at its top, as every decoder gate
-       does.
+       still sees the whole supply, 1.98 V at its top, and the decoder's
+       outputs overshoot VDD briefly at a code step (not read by any
+       bench).
      - selector_stress row, now at most 1.90 V, at -40 and 85 C at every
        corner; the eight ends in the datasheet (section 7).
    * - E3

@@ -70,7 +70,7 @@ The ports of `geoquad` are listed below. Logic levels are 0 and VDD.
 | tmode | input | test mode: powers the detector and hands the code to the sequencer |
 | clk, rst_n | input | sequencer clock (at most 100 MHz) and asynchronous reset |
 | lo_p, lo_n | output | LO to the mixer, 100 fF per side |
-| pd_p, pd_n | output | detector output, valid in test mode |
+| pd_p, pd_n | output | detector output, valid in test mode; readback figures into 0.5 pF per side |
 | strobe | output | high in the clock in which the tester reads pd_p - pd_n |
 
 ## 3. Results
