@@ -88,15 +88,7 @@ if centred gt 0
   * 30 ns after their code step: the swing settles with the lock.
   if fine_on gt 0
     let periods = 12
-    let dwell_end = vector(8)
-    let dwell_end[0] = 270n
-    let dwell_end[1] = 300n
-    let dwell_end[2] = 330n
-    let dwell_end[3] = 360n
-    let dwell_end[4] = 410n
-    let dwell_end[5] = 440n
-    let dwell_end[6] = 470n
-    let dwell_end[7] = 500n
+    compose dwell_end values 270n 300n 330n 360n 410n 440n 470n 500n
     let reading = 0
     while reading lt 8
       let side = floor(reading/4)

@@ -205,6 +205,7 @@ proc post::fine_swing {table centre_phases readings} {
 
     set unlocked 0
     set spreads {}
+    set all {}
     foreach side {0 1} {
         set moved {}
         for {set code 0} {$code < 4} {incr code} {
@@ -220,6 +221,7 @@ proc post::fine_swing {table centre_phases readings} {
             lappend moved [measure::wrap [expr {[measure::window_phase $table ${prefix}b] - [lindex $centre_phases $code]}]]
         }
         set side_swings [dict values [dict get $swings $side]]
+        lappend all {*}$side_swings
         lappend spreads [measure::spread_db $side_swings]
         puts "side $side: fine phase [lmap value $moved {format %.1f $value}] deg,\
               swing [lmap value $side_swings {format %.3f $value}] Vppd"
@@ -229,7 +231,6 @@ proc post::fine_swing {table centre_phases readings} {
         figure fine_swing_spread_db nan
         return
     }
-    set all [concat {*}[lmap side {0 1} {dict values [dict get $swings $side]}]]
     figure fine_swing_min_vppd [tcl::mathfunc::min {*}$all]
     figure fine_swing_spread_db [tcl::mathfunc::max {*}$spreads]
 }
