@@ -12,10 +12,10 @@ Geoquad gives one element of a 2.44 GHz phased-array receiver 360 degrees of
 LO phase across 2.40 to 2.48 GHz from a single supply of 1.62 to 1.98 V. An LC
 VCO, injection-locked to the array's common reference, sets the fine phase
 through its control voltage. A two-stage RC-CR polyphase filter and a
-current-steering selector add the quadrant, 90 degrees a code, and a limiting
-amplifier drives the mixer's LO port. In test mode a Gilbert-cell detector
-mixes the LO with the reference, and a small sequencer steps the four codes
-and strobes the tester, so the phase can be read as a DC voltage.
+current-steering selector add the quadrant, 90 degrees a code, and a
+differential amplifier drives the mixer's LO port. In test mode a Gilbert-cell
+detector mixes the LO with the reference, and a small sequencer steps the four
+codes and strobes the tester, so the phase can be read as a DC voltage.
 
 Both selector pairs stay biased in every code, and the code only steers each
 pair's current through cascodes (straight, crossed or dumped to VDD). Every
@@ -110,19 +110,22 @@ Sequencer clock clk          at most 100 MHz
 5. Characteristics
 ------------------
 
-The characteristics below are the rows of the specification, the project's
-own rows (mode_change, detector_offset, selector_stress) and the rows of the
-drawn blocks (ppf_quadrature, selector_step, vco_range, outamp_swing), each
-with its worst figure at each corner, from `signoff run` in CI on a clean
-clone of commit faf7876. In the transistor benches the polyphase filter, the
-selector, the oscillator and the output amplifier are simulated from their
-extracted layouts (capacitance only) and every other block from its
-schematic; the rows of the drawn blocks come from the extracted block alone
-(signoff/gq_ppf.toml, gq_selector.toml, gq_vco.toml and gq_outamp.toml). model_agreement
-compares the real-number model with those transistor runs. The sequencer's
-rows come from Icarus and from the stock OpenROAD flow, whose figures are
-those of its own slow and fast corners, printed in the tt column. A dash is a
-corner at which the row is not run. Units are those of the limit.
+The characteristics below are the rows of the specification, the project's own
+rows (mode_change, detector_offset, selector_stress, fine_swing,
+fine_swing_flatness) and the rows of the drawn blocks (ppf_quadrature,
+selector_step, vco_range, outamp_swing), each with its worst figure at each
+corner, from `signoff run` in CI on a clean clone of commit 7f59a78 (two
+cores). The rows run at -40 and 85 C give, in each corner's column, the worst
+of that corner's process and supply at both temperatures. In the transistor
+benches the polyphase filter, the selector, the oscillator and the output
+amplifier are simulated from their extracted layouts (capacitance only) and
+every other block from its schematic; the rows of the drawn blocks come from
+the extracted block alone (signoff/gq_ppf.toml, gq_selector.toml, gq_vco.toml
+and gq_outamp.toml). model_agreement compares the real-number model with those
+transistor runs. The sequencer's rows come from Icarus and from the stock
+OpenROAD flow, whose figures are those of its own slow and fast corners,
+printed in the tt column. A dash is a corner at which the row is not run.
+Units are those of the limit.
 
 .. list-table::
    :header-rows: 1
@@ -151,43 +154,43 @@ corner at which the row is not run. Units are those of the limit.
    * - startup
      - 2.44 GHz reference at zero, en rising
      - at most 200 ns
-     - 11.3
-     - 10.8
-     - 12.2
+     - 11.1
+     - 10.6
+     - 12.0
      - startup
    * - fine_range
      - 2.40 and 2.48 GHz, each side of centre
      - at least 50 deg
-     - 75.1
-     - 75.4
+     - 74.8
+     - 75.7
      - 64.9
      - finerange
    * - linearity
      - 2.44 GHz, seven settings between the ends that the 15 MHz staircase
        finds for -40 and +40 deg
      - at most 5 deg
-     - 0.733
-     - 0.589
-     - 0.614
+     - 0.740
+     - 0.593
+     - 0.613
      - linearity
    * - quadrant_step
      - 2.40 and 2.48 GHz, centre
      - at most 4 deg
-     - 1.13
-     - 1.46
-     - 0.365
+     - 1.16
+     - 1.44
+     - 0.368
      - quadrant
    * - quadrant_sigma_01
      - 30 mismatch samples, tt
      - at most 1.5 deg
-     - 0.199
+     - 0.200
      - -
      - -
      - quadmc
    * - quadrant_sigma_12
      - 30 mismatch samples, tt
      - at most 1.5 deg
-     - 0.199
+     - 0.198
      - -
      - -
      - quadmc
@@ -208,66 +211,66 @@ corner at which the row is not run. Units are those of the limit.
    * - swing
      - 100 fF per side, four codes
      - at least 0.5 Vppd
-     - 1.01
-     - 0.823
-     - 0.875
+     - 1.20
+     - 0.955
+     - 1.02
      - quadrant
    * - swing_flatness
      - four codes
      - at most 1 dB
-     - 0.0147
-     - 0.0687
-     - 0.0605
+     - 0.0762
+     - 0.0739
+     - 0.0632
      - quadrant
    * - settling_code
      - 50 ns after a code step
      - at most 2 deg
-     - 0.0123
-     - 0.00718
-     - 0.019
+     - 0.015
+     - 0.00823
+     - 0.0183
      - settling
    * - settling_control
      - 50 ns after vctrl from -40 to +40 deg
      - at most 2 deg
-     - 0.0261
-     - 0.007
-     - 0.0139
+     - 0.0273
+     - 0.0102
+     - 0.0117
      - settling
    * - readback
      - centre and fine phases of +-45 deg, core driven with 25 ns dwells,
        pd read 3 to 0.2 ns before each dwell ends, 0.5 pF a side
      - at most 6 deg
-     - 3.11
-     - 2.91
-     - 2.33
+     - 4.01
+     - 1.56
+     - 2.07
      - readback
    * - supply_current
      - tt, locked, test mode off
      - at most 15 mA
-     - 11
+     - 12.4
      - -
      - -
      - quadrant
    * - fine_range_stretch
      - as fine_range (stretch)
      - at least 55 deg
-     - 75.1
-     - 75.4
+     - 74.8
+     - 75.7
      - 64.9
      - finerange
    * - linearity_stretch
      - as linearity, ends found for -55 and +55 deg (stretch)
      - at most 7 deg
-     - 1.7
-     - 1.74
-     - 2.03
+     - 1.69
+     - 1.75
+     - 2.01
      - linearity
    * - model_agreement
      - 2.44 GHz, seven settings over +-40 deg, model against transistors
      - at most 3 deg
-     - 0.896
+     - 0.886
      - 0.281
-     - 1.09
+     - 1.11
      - model
    * - sequencer_bench
      - Icarus, sequencer driving the model in test mode
@@ -307,21 +310,37 @@ corner at which the row is not run. Units are those of the limit.
    * - mode_change
      - same code and vctrl, both modes
      - at most 1 deg
-     - 0.202
-     - 0.248
-     - 0.378
+     - 0.212
+     - 0.300
+     - 0.368
      - readback
    * - selector_stress
-     - highest out_p, out_n, at -40 and 85 C
+     - highest out_p, out_n, at -40 and 85 C, centre and fine phases of -50
+       and +50 deg
      - at most 1.90 V
-     - 1.56
-     - 1.26
-     - 1.83
+     - 1.58
+     - 1.27
+     - 1.86
      - quadrant
+   * - fine_swing
+     - four codes at fine phases of -50 and +50 deg from the 15 MHz
+       staircase, 2.40 and 2.48 GHz, -40 and 85 C
+     - at least 0.5 Vppd
+     - 0.944
+     - 0.550
+     - 0.925
+     - quadrant (fine=1)
+   * - fine_swing_flatness
+     - four codes at either fine phase, as fine_swing
+     - at most 1 dB
+     - 0.0866
+     - 0.0978
+     - 0.0746
+     - quadrant (fine=1)
    * - detector_offset
      - sigma of 30 mismatch samples, tt, 2.44 GHz, over the peak
      - at most 1 %
-     - 0.908
+     - 0.700
      - -
      - -
      - detector_offset
@@ -335,9 +354,9 @@ corner at which the row is not run. Units are those of the limit.
    * - selector_step
      - drawn selector alone, extracted, 2.40 and 2.48 GHz
      - at most 1.0 deg
-     - 0.446
-     - 0.447
-     - 0.514
+     - 0.499
+     - 0.431
+     - 0.492
      - selector_step (gq_selector.toml)
    * - vco_range
      - drawn oscillator alone, extracted, with its coil and loads
@@ -347,11 +366,12 @@ corner at which the row is not run. Units are those of the limit.
      - 155
      - vco_range (gq_vco.toml)
    * - outamp_swing
-     - drawn amplifier alone, extracted, from the selector's weakest drive
+     - drawn amplifier alone, extracted, from the selector's weakest drive at
+       the centre (0.389 Vppd)
      - at least 0.5 Vppd
-     - 0.777
-     - 0.861
-     - 0.656
+     - 0.880
+     - 1.02
+     - 0.727
      - outamp_swing (gq_outamp.toml)
 
 6. Fine phase and calibration
@@ -421,11 +441,39 @@ reference drawn dashed.
 
 .. image:: plots/lo_codes.png
 
+The swing falls as the fine phase moves off the centre, because the tank's
+amplitude falls with the detuning, and at ss, 1.62 V and 85 C neither the
+selector nor the output amplifier limits. The amplifier's tail of 3.45 mA
+and its gate bias of 0.65 VDD are set for that end, and its 228 ohm loads
+keep the LO's common mode where the detector needs it (doc/notes.rst, note
+35). The rows fine_swing and fine_swing_flatness run bench quadrant with
+fine=1, which steps vctrl to the settings that the 15 MHz staircase gives for
+-50 and +50 degrees and reads the four codes at each. In the CI run of commit
+7f59a78 those settings reached -45.9 to -48.7 degrees below the centre and
++49.6 to +53.3 degrees above it, since the staircase under-reads the steep
+side. The smallest swing of the four codes at either setting, from that run,
+is given in the table below; the flatness across the codes was at most
+0.098 dB.
+
+=======  ========  ==========  ======================  ======================
+Process  VDD (V)   Temp (C)    Swing at 2.40 GHz       Swing at 2.48 GHz
+                               (Vppd)                  (Vppd)
+=======  ========  ==========  ======================  ======================
+tt       1.80      -40         1.490                   1.364
+tt       1.80      85          1.059                   0.944
+ss       1.62      -40         1.044                   0.888
+ss       1.62      85          0.628                   0.550
+ff       1.98      -40         1.381                   1.469
+ff       1.98      85          0.925                   1.151
+=======  ========  ==========  ======================  ======================
+
 The selector's off cascodes see the selector's output between gate and drain,
 and their rating is 1.98 V. The output peaks about 0.3 ns after a code step,
 when the load coil briefly draws half its current, so the centre tap is fed
 through 401 ohm and held by 3.6 pF. The row selector_stress (at most 1.90 V)
-runs the quadrant bench at -40 and 85 C at every corner. The highest output
+runs the quadrant bench at -40 and 85 C at every corner, over the centre and
+both fine settings, and read at most 1.863 V (ff, 1.98 V, -40 C, 2.48 GHz)
+in the CI run of commit 7f59a78. The highest output
 at the eight ends of process, supply and temperature, from bench quadrant at
 commit e4d36a7 (signoff sim at 2.40 and 2.48 GHz, schematic with the
 extracted filter and selector; R and C follow the process), is given in the
@@ -485,19 +533,19 @@ readback bench drives the core's code and det_en directly with 25 ns dwells
 reads pd_p - pd_n from 3 to 0.2 ns before each dwell ends, into 0.5 pF a
 side.
 
-The detector's figures at 2.44 GHz, from bench model at each corner (make
-records at commit 408f6eb, schematic with the extracted filter and selector),
-are given in the table below. theta_det spreads by 3.8 degrees over the
-corners, about the design constant of -162 degrees. The offset in the table
+The detector's figures at 2.44 GHz, from bench model at each corner (CI run
+of commit 7f59a78, with the filter, selector, oscillator and amplifier
+extracted), are given in the table below. theta_det spreads by 5.6 degrees
+over the corners, about the design constant of -162 degrees. The offset in the table
 is that of the design, without mismatch; its mismatch sigma is the row
 detector_offset.
 
 =======  ===============  ========  ===========
 Corner   theta_det (deg)  A (V)     Offset (mV)
 =======  ===============  ========  ===========
-tt       -160.2           0.401     -15.3
-ss_cold  -164.0           0.447     -16.2
-ff_hot   -161.8           0.324     -6.8
+tt       -159.2           0.407     -17.4
+ss_cold  -164.8           0.417     -12.8
+ff_hot   -161.2           0.330     -8.1
 =======  ===============  ========  ===========
 
 The readings against the LO phase at tt and 2.44 GHz are plotted in
@@ -540,7 +588,7 @@ rst_n rises                                  counting from the
 
 The sequencer synthesises to 25 cells, 8 of them flip-flops, and is placed
 and routed by the stock flow in a 60 by 60 um die. In the CI run of commit
-faf7876 (bench flow, scripts/flow.tcl) the worst setup slack at 100 MHz with a
+7f59a78 (bench flow, scripts/flow.tcl) the worst setup slack at 100 MHz with a
 5 % derate was 3.90 ns, at the slow corner (ss, 1.60 V, 100 C), on the path
 from tmode through the code's multiplexer to the code output, and the worst
 hold slack 0.157 ns, at the fast corner (ff, 1.95 V, -40 C), between the two
@@ -553,21 +601,21 @@ check, since it is released through its own two flip-flops.
 -------------------------------
 
 The oscillator starts with injection off. From en rising, the loaded tank
-reaches 0.6 Vppd in 11.3 ns at tt, 10.8 ns at ss_cold and 12.2 ns at ff_hot
-(row startup, CI run of commit faf7876), with a seeded noise current sized
+reaches 0.6 Vppd in 11.1 ns at tt, 10.6 ns at ss_cold and 12.0 ns at ff_hot
+(row startup, CI run of commit 7f59a78), with a seeded noise current sized
 from .noise standing in for the devices' noise, which a transient omits.
 
 The supply current with the part locked at the centre of 2.44 GHz is given
 below, from bench model in the same CI run. In test mode the detector's tail
-of 0.8 mA is on and its dummy's tail of 1.1 mA off, so the part draws about
-0.15 mA less than in normal mode.
+of 0.8 mA is on and its dummy's tail of 1.1 mA off, so the part draws 0.12 to
+0.16 mA less than in normal mode.
 
 =======  ==================  ================
 Corner   Normal mode (mA)    Test mode (mA)
 =======  ==================  ================
-tt       11.05               10.91
-ss_cold  10.23               10.10
-ff_hot   11.59               11.43
+tt       12.41               12.27
+ss_cold  11.58               11.46
+ff_hot   12.99               12.84
 =======  ==================  ================
 
 With en low every tail is off and the outputs rest at their DC levels.
@@ -603,8 +651,8 @@ are run at seven settings between them, and model.agree_deg is the largest
 difference between the two fine phases. A parameter file written by the bench
 is read with +model=FILE; without it the model takes its tt defaults.
 
-In the CI run of commit faf7876 the model agreed with the transistors within
-0.896 degree at tt, 0.281 at ss_cold and 1.09 at ff_hot, at 2.44 GHz. The
+In the CI run of commit 7f59a78 the model agreed with the transistors within
+0.886 degree at tt, 0.281 at ss_cold and 1.11 at ff_hot, at 2.44 GHz. The
 records, made at commit 408f6eb with the oscillator and amplifier still
 simulated from their schematics, gave at most 1.08 degrees over every corner
 at 2.40, 2.44 and 2.48 GHz (section 6). The model is compiled with the sequencer's RTL, for example
@@ -682,9 +730,15 @@ row.
 - The sequencer's timing is judged by the flow script's own timing runs on
   the flow's slow and fast corners, not by a sign-off configuration of kind
   block.
-- At the crossing ss, 1.62 V and 85 C the LO swing reads 0.560 Vppd at 2.48
-  GHz (doc/records.rst, section 7, schematic with the extracted filter and
-  selector): inside the 0.5 Vppd of the specification, short of the design's
-  own 0.6 Vppd aim.
+- At ss, 1.62 V and 85 C the LO swing reads 0.601 Vppd at the centre and
+  0.550 Vppd at +50.8 degrees of fine phase, at 2.48 GHz (rows swing and
+  fine_swing, CI run of commit 7f59a78): inside the 0.5 Vppd of the
+  specification, short of the design's own 0.6 Vppd aim away from the
+  centre. There the output amplifier does not limit, and the swing follows
+  the tank's amplitude.
+- The low side of the fine_swing rows reaches only -45.9 to -48.7 degrees,
+  since the 15 MHz staircase under-reads the steep side (section 7). The
+  swing on that side is the larger at 11 of the 12 points run; at ff, 1.98
+  V, 85 C and 2.48 GHz the two sides are within 0.001 Vppd.
 - Even at its 5 ps step the fine range reads 0.54 degree more than at 2.5 ps
   at tt and 2.48 GHz (doc/records.rst, section 4).

@@ -491,6 +491,7 @@ The loads are now L 2.75 (228 ohm), which drops 0.39 V at 1.73 mA a side.
 The swing at ss, 1.62 V and 85 C reads 0.550 Vppd at +50.8 degrees and 2.48
 GHz and 0.628 at 2.40 GHz, and readback 4.01 degrees at tt, 1.56 at ss_cold
 and 2.07 at ff_hot, detector_offset 0.700 % at tt and outamp_swing 0.727 Vppd
-at worst (ff_hot), in signoff sim runs with the drawn amplifier extracted.
+at worst (ff_hot), in signoff sim runs with the drawn amplifier extracted;
+the CI run of commit 7f59a78 read the same figures.
 The selector_stress row now shares its runs with the two fine-phase swing
 rows, so it also reads the selector's peak at both fine settings.

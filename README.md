@@ -47,7 +47,7 @@ the levels above are hand-written SPICE.
 | gq_inject | xschem/gq_inject.sch | 50 ohm termination (three 150 ohm legs), MIM coupling, NMOS pair onto the tank at 1.5 mA |
 | gq_ppf | xschem/gq_ppf.sch, layout/gq_ppf.tcl | two-stage RC-CR filter in res_high_po_2p85 and cap_mim_m3_1, 884 ohm and 88 fF, then 713 ohm and 76 fF |
 | gq_selector | xschem/gq_selector.sch, layout/gq_selector.tcl | two always-biased input pairs with AC-coupled gates, twelve steering cascodes, decoder of the code, load coil's centre tap fed through 401 ohm and held by 3.6 pF |
-| gq_outamp | xschem/gq_outamp.sch, layout/gq_outamp.tcl | AC-coupled limiting NMOS pair, resistive loads |
+| gq_outamp | xschem/gq_outamp.sch, layout/gq_outamp.tcl | AC-coupled NMOS pair on a 3.45 mA tail, 228 ohm loads |
 | gq_detector | xschem/gq_detector.sch | Gilbert cell on a 0.8 mA tail, 5 ns output filter, a switched dummy of the same gate load on lo_p and lo_n |
 | gq_analog | netlist/gq_analog.spice | every leaf, the two lumped coils, the estimated loads of the undrawn wires and the varactor wells' junction |
 | gq_sequencer | rtl/gq_sequencer.sv | test sequencer in SystemVerilog, synthesised in sky130_fd_sc_hd by flow/ |
@@ -76,10 +76,10 @@ The ports of `geoquad` are listed below. Logic levels are 0 and VDD.
 ## 3. Results
 
 The table below gives each row's worst figure at each corner, from `signoff
-run` in CI (.ci/run on a clean clone of commit faf7876 with an empty HOME, on
-this 8-core machine): the rows of signoff/geoquad.toml, and the rows of the
-drawn blocks from gq_ppf.toml, gq_selector.toml, gq_vco.toml and
-gq_outamp.toml. In the transistor benches of geoquad.toml the polyphase
+run` in CI (.ci/run on a clean clone of commit 7f59a78 with an empty HOME,
+held to two of this machine's cores by taskset): the rows of
+signoff/geoquad.toml, and the rows of the drawn blocks from gq_ppf.toml,
+gq_selector.toml, gq_vco.toml and gq_outamp.toml. In the transistor benches of geoquad.toml the polyphase
 filter, the selector, the oscillator and the output amplifier are simulated
 from their extracted layouts (capacitance only), and the bias, injection
 pair and detector from their schematics; signoff calls these figures 'on the
@@ -90,9 +90,10 @@ rows come from Icarus and from the stock OpenROAD flow on its own slow and
 fast corners (printed in the tt column). The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 85 C, R
 and C low). Rows with a band-edge condition ran at 2.40 and 2.48 GHz,
-selector_stress also at -40 and 85 C at each corner, linearity and the model
-at 2.44 GHz, and the quadrant sigma rows and detector_offset from 30 mismatch
-samples at tt. The table was printed by `tclsh scripts/table.tcl` from each
+selector_stress, fine_swing and fine_swing_flatness also at -40 and 85 C at
+each corner (their columns hold the corner's process and supply at both
+temperatures), linearity and the model at 2.44 GHz, and the quadrant sigma
+rows and detector_offset from 30 mismatch samples at tt. The table was printed by `tclsh scripts/table.tcl` from each
 run's folder.
 
 The run ended SIGNOFF PASS on geoquad.toml, gq_ppf.toml, gq_selector.toml
@@ -101,50 +102,55 @@ Magic's tap rule on the kit's varactor cell (a tool row in signoff/pending,
 note 33). Every row is met at every corner, both stretch rows included, and
 the three planted faults of geoquad.toml and the layout fault of gq_ppf.toml
 were caught. signoff/pending also lists the limiting reference amplifier of
-finding E1, whose row fine_range_level is not in the configuration yet
-(note 34), and the drawing of the injection pair. The rows nearest their
-limits are detector_offset (0.908 % against 1 %), readback (3.11 degrees at
-tt against 6), selector_stress (1.83 V at ff_hot and -40 C against 1.90) and
-the sequencer's hold slack (0.157 ns at the fast corner). The fine range now
-reads the phase at the lock edge of each side (note 29), 64.9 degrees at
-worst. The recorded runs of doc/records.rst (crossings, extreme-corner
-mismatch, model at every channel) were made at commit 408f6eb and before, on
-the design before the oscillator and amplifier were drawn, and have not been
-rerun.
+finding E1, whose row fine_range_level is not in the configuration yet (note
+34), and the drawing of the injection pair. The rows nearest their limits
+are readback (4.01 degrees at tt against 6, with the core driven with 25 ns
+dwells), selector_stress (1.86 V at ff_hot and -40 C against 1.90),
+fine_swing (0.550 Vppd at ss, 1.62 V, 85 C and 2.48 GHz against 0.5) and the
+sequencer's hold slack (0.157 ns at the fast corner). The output amplifier
+now runs 3.45 mA into 228 ohm, so that the LO holds its swing at the ends of
+the fine range (note 35); the supply current at tt rose from 11 mA in the CI
+run of faf7876 to 12.4 mA. The fine range reads the phase at the lock edge
+of each side (note 29), 64.9 degrees at worst. The recorded runs of
+doc/records.rst (crossings, extreme-corner mismatch, model at every channel)
+were made at commit 408f6eb and before, on the design before the oscillator
+and amplifier were drawn, and have not been rerun.
 
 | Row | Bench | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | function_typical | function_tt | at least 12 | states | 12 | - | - | met on the schematic |
 | function_corners | function | at least 4 | codes | 4 | 4 | 4 | met on the schematic |
-| startup | startup | at most 200 | ns | 11.3 | 10.8 | 12.2 | met on the schematic |
-| fine_range | finerange | at least 50 | deg | 75.1 | 75.4 | 64.9 | met on the schematic |
-| linearity | linearity | at most 5 | deg | 0.733 | 0.589 | 0.614 | met on the schematic |
-| quadrant_step | quadrant | at most 4 | deg | 1.13 | 1.46 | 0.365 | met on the schematic |
-| quadrant_sigma_01 | quadmc | at most 1.5 | deg | 0.199 | - | - | met |
-| quadrant_sigma_12 | quadmc | at most 1.5 | deg | 0.199 | - | - | met |
+| startup | startup | at most 200 | ns | 11.1 | 10.6 | 12 | met on the schematic |
+| fine_range | finerange | at least 50 | deg | 74.8 | 75.7 | 64.9 | met on the schematic |
+| linearity | linearity | at most 5 | deg | 0.74 | 0.593 | 0.613 | met on the schematic |
+| quadrant_step | quadrant | at most 4 | deg | 1.16 | 1.44 | 0.368 | met on the schematic |
+| quadrant_sigma_01 | quadmc | at most 1.5 | deg | 0.2 | - | - | met |
+| quadrant_sigma_12 | quadmc | at most 1.5 | deg | 0.198 | - | - | met |
 | quadrant_sigma_23 | quadmc | at most 1.5 | deg | 0.198 | - | - | met |
 | quadrant_sigma_30 | quadmc | at most 1.5 | deg | 0.199 | - | - | met |
-| swing | quadrant | at least 0.5 | Vppd | 1.01 | 0.823 | 0.875 | met on the schematic |
-| swing_flatness | quadrant | at most 1 | dB | 0.0147 | 0.0687 | 0.0605 | met on the schematic |
-| settling_code | settling | at most 2 | deg | 0.0123 | 0.00718 | 0.019 | met on the schematic |
-| settling_control | settling | at most 2 | deg | 0.0261 | 0.007 | 0.0139 | met on the schematic |
-| readback | readback | at most 6 | deg | 3.11 | 2.91 | 2.33 | met on the schematic |
-| supply_current | quadrant | at most 15 | mA | 11 | - | - | met on the schematic |
-| fine_range_stretch | finerange | at least 55 | deg | 75.1 | 75.4 | 64.9 | met on the schematic (stretch) |
-| linearity_stretch | linearity | at most 7 | deg | 1.7 | 1.74 | 2.03 | met on the schematic (stretch) |
-| model_agreement | model | at most 3 | deg | 0.896 | 0.281 | 1.09 | met on the schematic |
+| swing | quadrant | at least 0.5 | Vppd | 1.2 | 0.955 | 1.02 | met on the schematic |
+| swing_flatness | quadrant | at most 1 | dB | 0.0762 | 0.0739 | 0.0632 | met on the schematic |
+| settling_code | settling | at most 2 | deg | 0.015 | 0.00823 | 0.0183 | met on the schematic |
+| settling_control | settling | at most 2 | deg | 0.0273 | 0.0102 | 0.0117 | met on the schematic |
+| readback | readback | at most 6 | deg | 4.01 | 1.56 | 2.07 | met on the schematic |
+| supply_current | quadrant | at most 15 | mA | 12.4 | - | - | met on the schematic |
+| fine_range_stretch | finerange | at least 55 | deg | 74.8 | 75.7 | 64.9 | met on the schematic (stretch) |
+| linearity_stretch | linearity | at most 7 | deg | 1.69 | 1.75 | 2.01 | met on the schematic (stretch) |
+| model_agreement | model | at most 3 | deg | 0.886 | 0.281 | 1.11 | met on the schematic |
 | sequencer_bench | sequencer | at most 0 | failures | 0 | - | - | met |
 | sequencer_reset | sequencer | at most 0 | outputs | 0 | - | - | met |
 | sequencer_setup_slack | flow | at least 0 | ns | 3.9 | - | - | met |
 | sequencer_hold_slack | flow | at least 0 | ns | 0.157 | - | - | met |
 | sequencer_violations | flow | at most 0 | violations | 0 | - | - | met |
-| mode_change | readback | at most 1 | deg | 0.202 | 0.248 | 0.378 | met on the schematic |
-| detector_offset | detector_offset | at most 1 | % | 0.908 | - | - | met on the schematic |
-| selector_stress | quadrant | at most 1.90 | V | 1.56 | 1.26 | 1.83 | met on the schematic |
+| mode_change | readback | at most 1 | deg | 0.212 | 0.3 | 0.368 | met on the schematic |
+| detector_offset | detector_offset | at most 1 | % | 0.7 | - | - | met on the schematic |
+| selector_stress | quadrant | at most 1.90 | V | 1.58 | 1.27 | 1.86 | met on the schematic |
+| fine_swing | quadrant | at least 0.5 | Vppd | 0.944 | 0.55 | 0.925 | met on the schematic |
+| fine_swing_flatness | quadrant | at most 1 | dB | 0.0866 | 0.0978 | 0.0746 | met on the schematic |
 | ppf_quadrature | ppf_quadrature | at most 2.0 | deg | 1.3 | 1.25 | 0.265 | met on the extracted layout |
-| selector_step | selector_step | at most 1.0 | deg | 0.446 | 0.447 | 0.514 | met on the extracted layout |
+| selector_step | selector_step | at most 1.0 | deg | 0.499 | 0.431 | 0.492 | met on the extracted layout |
 | vco_range | vco_range | at least 0 | MHz | 106 | 41 | 155 | met on the extracted layout |
-| outamp_swing | outamp_swing | at least 0.5 | Vppd | 0.777 | 0.861 | 0.656 | met on the extracted layout |
+| outamp_swing | outamp_swing | at least 0.5 | Vppd | 0.88 | 1.02 | 0.727 | met on the extracted layout |
 
 ## 4. Use
 
@@ -224,6 +230,13 @@ the last two windows of 8 periods, or an LO under 0.1 V peak). The fine range
 is the phase of the last locked step; a side still locked at its last step
 is printed as such, and its phase is then only a lower bound.
 
+Bench quadrant with fine=1 also reads the swing away from the centre. It
+finds the control voltages of -50 and +50 degrees with span.inc, and after
+the four codes at the centre it steps vctrl to each side in turn and runs
+the four codes again, reading each code 50 ns after the control step or 30
+ns after its code step. The post script prints the fine phase reached
+against the centre's codes; a side not locked prints nan.
+
 Each drawn block has a configuration of kind analog, which requires zero DRC
 errors (the kit's KLayout deck and Magic's full rules), an LVS match with
 Netgen and one row on the block alone, simulated extracted:
@@ -233,7 +246,7 @@ Netgen and one row on the block alone, simulated extracted:
 | signoff/gq_ppf.toml | ppf_quadrature: Q against I off 90 degrees, driven at the tank's level, loaded by the selector | ppf_quadrature | at most 2.0 deg |
 | signoff/gq_selector.toml | selector_step: worst code step off 90 degrees, exact quadrature drive with the tank's common-mode second harmonic | selector_step | at most 1.0 deg |
 | signoff/gq_vco.toml | vco_range: the smaller margin, in MHz, by which the free-running frequency at vctrl 0.1 V and VDD - 0.1 V passes 2.32 and 2.56 GHz, with the lumped coil, the filter and selector and the injection pair as loads | vco_range | at least 0 MHz |
-| signoff/gq_outamp.toml | outamp_swing: swing into 100 fF a side, driven at the selector's weakest output (0.389 Vppd, ss_cold, 2.48 GHz) through a stand-in of the selector's output impedance | outamp_swing | at least 0.5 Vppd |
+| signoff/gq_outamp.toml | outamp_swing: swing into 100 fF a side, driven at the selector's weakest output at the centre of the three corners (0.389 Vppd, ss_cold, 2.48 GHz) through a stand-in of the selector's output impedance | outamp_swing | at least 0.5 Vppd |
 
 Magic's full rules report licon.16 on the gate of every cap_var_lvt finger
 of the oscillator, as they do on the kit's own varactor cell drawn alone, so
@@ -241,10 +254,14 @@ that item stands in signoff/pending as a tool row and gq_vco.toml ends
 SIGNOFF OPEN on it alone (note 33).
 
 The project's own rows in signoff/geoquad.toml are mode_change,
-selector_stress (at most 1.90 V, at -40 and 85 C at every corner) and
 detector_offset (the sigma over 30 mismatch samples at tt of the
 detector's offset, the mean of its four quadrant readings, over its peak, at
-most 1 %, from bench detector_offset).
+most 1 %, from bench detector_offset), and three rows that run bench
+quadrant with fine=1 at 2.40 and 2.48 GHz and at -40 and 85 C of every
+corner: selector_stress (at most 1.90 V over the centre and both fine
+settings), fine_swing (at least 0.5 Vppd over the four codes at -50 and
++50 degrees) and fine_swing_flatness (at most 1 dB across the four codes at
+either setting).
 
 The whole circuit in test mode takes its codes from the sequencer in bench
 function: the RTL runs in Icarus through ngspice's d_cosim, with one input
@@ -292,34 +309,34 @@ must fail the model_agreement row. The logic fault late_strobe
 on the edge where the code steps, and must fail the sequencer_bench row.
 
 The CI time was measured on this machine with .ci/run on a clean clone of
-commit faf7876 with an empty HOME: 30 minutes on 8 cores (29 minutes 43
-seconds from start to end, 193 CPU-minutes of user time in all). Its benches
-took 179 CPU-minutes in signoff/geoquad.toml by the wall time of each run,
-which counts a queued run's wait too, and the three fault entries reran their
-rows in another 265 seconds. Every ngspice run takes one thread and the flow
-two, so on 2 cores the same run would need about 97 minutes by this CPU time,
-just inside the 100 allowed; it was not timed on 2 cores. The selector's
-stress row at both temperature ends adds 12 quadrant runs, and the fine range
-walks to the lock edge. The time of each bench of geoquad.toml in that run is
-listed below (from each run's deck or command line to its log's last write,
-printed by `tclsh scripts/cputime.tcl`).
+commit 7f59a78 with an empty HOME, held to two cores by `taskset -c 0,1`: 55
+minutes 38 seconds from start to end, with 107 CPU-minutes of user time,
+inside the 100 minutes allowed on 2 cores. signoff takes its core count from
+the process's affinity, so it ran two jobs at a time, and the flow runs on
+two threads in any case. It was not timed on 8 cores at this commit; the run
+of faf7876 took 30 minutes there, with 193 CPU-minutes of user time for less
+work, which suggests that eight runs at once slow each other. The three
+fault entries reran their rows in another 219 seconds. The time of each
+bench of geoquad.toml in that run is listed below (from each run's deck or
+command line to its log's last write, printed by `tclsh
+scripts/cputime.tcl`). Bench quadrant holds the 12 runs with fine=1.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| detector_offset | 30 | 10.1 |
-| finerange | 6 | 38.9 |
-| flow | 1 | 2.0 |
-| function | 3 | 9.7 |
-| function_tt | 1 | 4.7 |
-| linearity | 3 | 13.1 |
-| model | 3 | 10.2 |
-| quadmc | 60 | 7.3 |
-| quadrant | 18 | 30.5 |
-| readback | 6 | 34.1 |
+| detector_offset | 30 | 6.8 |
+| finerange | 6 | 17.5 |
+| flow | 1 | 1.9 |
+| function | 3 | 3.7 |
+| function_tt | 1 | 2.2 |
+| linearity | 3 | 7.2 |
+| model | 3 | 5.2 |
+| quadmc | 60 | 3.9 |
+| quadrant | 18 | 30.2 |
+| readback | 6 | 13.7 |
 | sequencer | 1 | 0.1 |
-| settling | 6 | 17.9 |
-| startup | 3 | 0.6 |
-| all | | 179.3 |
+| settling | 6 | 6.8 |
+| startup | 3 | 0.3 |
+| all | | 99.5 |
 
 ## 6. Files
 
