@@ -492,6 +492,11 @@ The swing at ss, 1.62 V and 85 C reads 0.550 Vppd at +50.8 degrees and 2.48
 GHz and 0.628 at 2.40 GHz, and readback 4.01 degrees at tt, 1.56 at ss_cold
 and 2.07 at ff_hot, detector_offset 0.700 % at tt and outamp_swing 0.727 Vppd
 at worst (ff_hot), in signoff sim runs with the drawn amplifier extracted;
-the CI run of commit 7f59a78 read the same figures.
+the CI run of commit 7f59a78 read the same figures. The fine range with the
+reference 3 dB low (ref_open 0.1416, finding E1) did not move: bench
+finerange at tt and 2.48 GHz read 39.86 degrees, against 39.92 with the
+former amplifier (signoff sim at commits 160a8a7 and 8ed7166). At ff_hot and
+that level both read 0, since the first 20 MHz step's two windows stood 2.0
+degrees apart, just past the lock test, and the walk stopped there.
 The selector_stress row now shares its runs with the two fine-phase swing
 rows, so it also reads the selector's peak at both fine settings.
