@@ -208,10 +208,12 @@ proc post::fine_swing {table centre_phases readings} {
     set all {}
     foreach side {0 1} {
         set moved {}
+        set side_swings {}
         for {set code 0} {$code < 4} {incr code} {
             if {![dict exists $swings $side $code]} {
                 error "no fine_swing line for side $side code $code"
             }
+            lappend side_swings [dict get $swings $side $code]
             set prefix f${side}k${code}
             if {![measure::locked $table ${prefix}a ${prefix}b]} {
                 puts "side $side code $code: not locked"
@@ -220,7 +222,6 @@ proc post::fine_swing {table centre_phases readings} {
             }
             lappend moved [measure::wrap [expr {[measure::window_phase $table ${prefix}b] - [lindex $centre_phases $code]}]]
         }
-        set side_swings [dict values [dict get $swings $side]]
         lappend all {*}$side_swings
         lappend spreads [measure::spread_db $side_swings]
         puts "side $side: fine phase [lmap value $moved {format %.1f $value}] deg,\
