@@ -449,7 +449,8 @@ keep the LO's common mode where the detector needs it (doc/notes.rst, note
 35). The rows fine_swing and fine_swing_flatness run bench quadrant with
 fine=1, which steps vctrl to the settings that the 15 MHz staircase gives for
 -50 and +50 degrees and reads the four codes at each. In the CI run of commit
-7f59a78 those settings reached -45.9 to -48.7 degrees below the centre and
+7f59a78 (filter, selector, oscillator and amplifier extracted, other blocks
+schematic) those settings reached -45.9 to -48.7 degrees below the centre and
 +49.6 to +53.3 degrees above it, since the staircase under-reads the steep
 side. The smallest swing of the four codes at either setting, from that run,
 is given in the table below; the flatness across the codes was at most
